@@ -1,0 +1,41 @@
+Quorx whole oscillator from enable at code 64
+.include $ROOT/ip/quorx.sp
+.include $ROOT/benches/fixture.inc
+.param ten=100n
+
+* TRIM INPUTS, CODE 64
+vtrim6 trim6_drive 0 {vdd}
+rtrim6 trim6_drive trim6 1k
+vtrim5 trim5_drive 0 0
+rtrim5 trim5_drive trim5 1k
+vtrim4 trim4_drive 0 0
+rtrim4 trim4_drive trim4 1k
+vtrim3 trim3_drive 0 0
+rtrim3 trim3_drive trim3 1k
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trim2 1k
+vtrim1 trim1_drive 0 0
+rtrim1 trim1_drive trim1 1k
+vtrim0 trim0_drive 0 0
+rtrim0 trim0_drive trim0 1k
+
+.save v(clk) v(xdut.vbp) v(xdut.vr) i(vsupply)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 300p 1.2u 0 300p
+wrdata clk.txt v(clk)
+
+* SUPPLY CURRENT AND CONVERTER
+* The window holds 8 CLK periods, so the average takes whole cycles.
+meas tran idd_avg avg i(vsupply) from=0.7u to=1.2u
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+meas tran vbp_pp pp v(xdut.vbp) from=0.7u to=1.2u
+let vbp_ripple_mv = vbp_pp*1e3
+echo "vbp_ripple_mv = $&vbp_ripple_mv"
+meas tran vr_half when v(xdut.vr)=0.2 rise=1
+let bank_on_us = (vr_half-100e-9)*1e6
+echo "bank_on_us = $&bank_on_us"
+.endc
+.end

@@ -1,0 +1,66 @@
+* Quorx cascoded PMOS mirror bank
+.subckt quorx_mirror VDD VSS VBP RUN VR ICH ISR IB I2 I3 IF IK6 IK5 IK4 IK3 IK2 IK1 IK0
+
+* MASTER INTO VR
+xpm1 mm1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit of 4 uA, long L for matching and rout
+xpm2 mm2 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xcm1 VR VBC mm1 VDD sg13_lv_pmos w=8u l=0.5u   ; cascode, low V_SG for headroom at VR = 0.4 V
+xcm2 VR VBC mm2 VDD sg13_lv_pmos w=8u l=0.5u   ; cascode
+
+* CHARGE SOURCE, p = 2
+xpc1 mc1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xpc2 mc2 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xcc1 ICH VBC mc1 VDD sg13_lv_pmos w=8u l=0.5u  ; cascode
+xcc2 ICH VBC mc2 VDD sg13_lv_pmos w=8u l=0.5u  ; cascode
+
+* SINK REFERENCE COPY
+xps1 ms1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xps2 ms2 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xcs1 ISR VBC ms1 VDD sg13_lv_pmos w=8u l=0.5u  ; cascode
+xcs2 ISR VBC ms2 VDD sg13_lv_pmos w=8u l=0.5u  ; cascode
+
+* I_B INTO THE COMPARATOR (P5)
+xpb1 mb1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xcb1 IB VBC mb1 VDD sg13_lv_pmos w=2u l=0.5u   ; narrow cascode, small drain on the fast node
+
+* SECOND AND THIRD STAGE LOADS
+xph1 mh1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xch1 I2 VBC mh1 VDD sg13_lv_pmos w=2u l=0.5u   ; narrow cascode, small drain on the fast node
+xph2 mh2 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
+xch2 I3 VBC mh2 VDD sg13_lv_pmos w=2u l=0.5u   ; narrow cascode
+
+* FLOOR REPLICA CURRENT
+xpf1 mf1 VBP VDD VDD sg13_lv_pmos w=2u l=2u    ; quarter unit, 1 uA
+xcf1 IF VBC mf1 VDD sg13_lv_pmos w=2u l=0.5u   ; cascode
+
+* k I_B AS A BINARY-WEIGHTED SOURCE (P3)
+* Bit i gives 2^i x 62.5 nA, so the seven bits sum to k I_B = 127/64 I_B.
+xpk6 mk6 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit, 64 LSB
+xck6 IK6 VBC mk6 VDD sg13_lv_pmos w=8u l=0.5u  ; cascode
+xpk5 mk5 VBP VDD VDD sg13_lv_pmos w=4u l=2u    ; half unit, same L for ratio accuracy
+xck5 IK5 VBC mk5 VDD sg13_lv_pmos w=4u l=0.5u  ; cascode
+xpk4 mk4 VBP VDD VDD sg13_lv_pmos w=2u l=2u    ; quarter unit
+xck4 IK4 VBC mk4 VDD sg13_lv_pmos w=2u l=0.5u  ; cascode
+xpk3 mk3 VBP VDD VDD sg13_lv_pmos w=1u l=2u    ; eighth unit
+xck3 IK3 VBC mk3 VDD sg13_lv_pmos w=1u l=0.5u  ; cascode
+xpk2 mk2 VBP VDD VDD sg13_lv_pmos w=0.5u l=2u  ; sixteenth unit
+xck2 IK2 VBC mk2 VDD sg13_lv_pmos w=0.5u l=0.5u ; cascode
+xpk1 mk1 VBP VDD VDD sg13_lv_pmos w=0.5u l=4u  ; longer L below minimum width
+xck1 IK1 VBC mk1 VDD sg13_lv_pmos w=0.5u l=0.5u ; cascode
+xpk0 mk0 VBP VDD VDD sg13_lv_pmos w=0.5u l=8u  ; longer L below minimum width
+xck0 IK0 VBC mk0 VDD sg13_lv_pmos w=0.5u l=0.5u ; cascode
+
+* CASCODE BIAS
+* The bias branch is not cascoded by VBC, because VBC sits at VDD until this branch pulls it down.
+xpg1 mg1 VBP VDD VDD sg13_lv_pmos w=4u l=2u    ; half unit, 2 uA is enough for VBC
+xng1 ng1 RUN mg1 VSS sg13_lv_nmos w=1u l=0.13u ; stops the branch while RUN is low
+xnd1 ng1 ng1 VSS VSS sg13_lv_nmos w=2u l=4u    ; diode, long L
+xns1 VBC ng1 VSS VSS sg13_lv_nmos w=2u l=4u    ; pulls 2 uA out of the VBC diode
+xpd1 VBC VBC VDD VDD sg13_lv_pmos w=1u l=3u    ; narrow diode, unit V_SD near 0.25 V
+xpr1 VBC RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the cascodes off while RUN is low
+xcd1 VBC VDD cap_cmim w=18u l=18u              ; 0.5 pF holds VBC against the steering kicks
+
+* ESTIMATED WIRE LOAD
+cw1 VBC VSS 20f
+cw2 VBP VSS 30f
+.ends quorx_mirror

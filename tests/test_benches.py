@@ -1,0 +1,88 @@
+import pytest
+
+from conftest import read_figures, run_bench
+import oscmeas
+
+GRID = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.08, 1.2, 1.32)]
+
+
+def model_mhz(code, f64, vdd=1.2, temp=27, vdd_slope=0.05, temp_slope=-1e-4):
+    return f64 / oscmeas.period_factor(code) * (1 + vdd_slope * (vdd - 1.2)) * (1 + temp_slope * (temp - 27))
+
+
+def test_trim_sweep_matches_clock_model(bench_environment, tmp_path):
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5"})
+    assert done.returncode == 0, done.stderr
+
+    expected = [model_mhz(code, 16.5) for code in range(128)]
+    best = min(range(128), key=lambda code: abs(expected[code] - 16))
+    figures = read_figures(done.stdout)
+    assert list(figures) == ["freq_mhz", "code", "untrimmed_mhz", "lowest_mhz", "highest_mhz", "step_pct"]
+    assert figures["code"] == best
+    assert figures["freq_mhz"] == pytest.approx(expected[best], rel=1e-5)
+    assert figures["untrimmed_mhz"] == pytest.approx(16.5, rel=1e-5)
+    assert figures["lowest_mhz"] == pytest.approx(expected[127], rel=1e-5)
+    assert figures["highest_mhz"] == pytest.approx(expected[0], rel=1e-5)
+    assert figures["step_pct"] == pytest.approx(100 * (expected[0] / expected[1] - 1), rel=1e-3)
+
+    rows = (tmp_path / "trim.csv").read_text().splitlines()
+    assert rows[0] == "code,freq_mhz" and len(rows) == 129
+    for row in rows[1:]:
+        code, mhz = row.split(",")
+        assert float(mhz) == pytest.approx(expected[int(code)], rel=1e-5)
+
+
+@pytest.mark.parametrize("f64, vdd_slope, temp_slope", [(16.9, 0.05, -1e-4), (15.2, -0.05, 1e-4)])
+def test_drift_matches_clock_model(bench_environment, tmp_path, f64, vdd_slope, temp_slope):
+    model = {"FAKE_F64_MHZ": str(f64), "FAKE_VDD_SLOPE": str(vdd_slope), "FAKE_TEMP_SLOPE": str(temp_slope)}
+    done = run_bench("drift", bench_environment | model)
+    assert done.returncode == 0, done.stderr
+
+    best = min(range(128), key=lambda code: abs(model_mhz(code, f64) - 16))
+    deviations = {(temp, vdd): 100 * ((1 + vdd_slope * (vdd - 1.2)) * (1 + temp_slope * (temp - 27)) - 1) for temp, vdd in GRID}
+    figures = read_figures(done.stdout)
+    assert figures["code"] == best
+    assert figures["trim_mhz"] == pytest.approx(model_mhz(best, f64), rel=1e-5)
+    assert 2 <= figures["runs"] < 8
+    assert figures["dev_m40c_1v08_pct"] == pytest.approx(deviations[-40, 1.08], abs=1e-4)
+    assert figures["dev_125c_1v08_pct"] == pytest.approx(deviations[125, 1.08], abs=1e-4)
+    assert figures["dev_27c_1v32_pct"] == pytest.approx(deviations[27, 1.32], abs=1e-4)
+    assert figures["dev_27c_1v20_pct"] == 0
+    assert figures["deviation_pct"] == pytest.approx(max(abs(value) for value in deviations.values()), abs=1e-4)
+
+    rows = (tmp_path / "drift.csv").read_text().splitlines()
+    assert len(rows) == 10
+    assert all(row.endswith(",47.000") for row in rows[1:])
+    assert len(list(tmp_path.glob("search_code*.sp"))) == figures["runs"]
+    assert len(list(tmp_path.glob("drift_*.sp"))) == 8
+
+
+@pytest.mark.parametrize("bench", ["trim", "drift"])
+@pytest.mark.parametrize("mode, message", [
+    ("exit", "ngspice exited with code 3"),
+    ("error", "ngspice printed 'Error: unknown subckt"),
+    ("timestep", "Timestep too small"),
+    ("missing", "ngspice wrote no"),
+    ("empty", "is empty"),
+    ("garbled", "cannot be read"),
+    ("short", "short of the"),
+    ("stuck", "0 CLK rising edges"),
+])
+def test_failed_simulation_stops_the_bench(bench_environment, bench, mode, message):
+    done = run_bench(bench, bench_environment | {"FAKE_NGSPICE_MODE": mode})
+
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith(f"{bench}: ") and message in done.stderr
+
+
+@pytest.mark.parametrize("bench", ["trim", "drift"])
+def test_missing_simulator_or_corner(bench_environment, bench):
+    done = run_bench(bench, bench_environment | {"QUORX_NGSPICE": "/nonexistent/ngspice"})
+    assert done.returncode != 0 and "cannot start /nonexistent/ngspice" in done.stderr
+
+    environment = dict(bench_environment)
+    del environment["SIGNOFF_HEADER"]
+    done = run_bench(bench, environment)
+    assert done.returncode != 0 and done.stderr.strip() == f"{bench}: SIGNOFF_HEADER is not set"
