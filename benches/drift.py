@@ -12,24 +12,25 @@ SEARCH_RUNS = 7
 
 def options(arguments=None):
     parser = argparse.ArgumentParser(description="Trim Quorx at one point and measure its drift over supply and temperature.")
-    parser.add_argument("--measure", type=int, default=4, help="CLK periods measured after start-up")
-    parser.add_argument("--startup-us", type=float, default=2.0, help="time allowed from EN to the first measured edge")
-    parser.add_argument("--margin", type=float, default=1.3, help="longest CLK period over the expected one")
-    # At tt, 100 ps gives the period within 0.01% of a 50 ps run at two thirds of the CPU time.
-    parser.add_argument("--max-step-ps", type=float, default=100.0)
+    parser.add_argument("--measure", type=int, default=2, help="core periods measured after start-up")
+    parser.add_argument("--startup-us", type=float, default=0.5, help="time allowed from EN to the first measured edge")
+    parser.add_argument("--margin", type=float, default=1.35, help="longest core period over the expected one")
+    # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
+    parser.add_argument("--max-step-ps", type=float, default=300.0)
     return parser.parse_args(arguments)
 
 
 def run_code(corner, settings, code, vdd, temp, name):
-    """Frequency and duty cycle of one code at one supply and temperature."""
+    """CLK frequency, from the core's periods, and the core's duty cycle at one code, supply and temperature."""
     start = EN_RISE + settings.startup_us * 1e-6
-    stop = start + (settings.measure + 1) * settings.margin * oscmeas.expected_period(code)
+    stop = start + (settings.measure + 1) * settings.margin * oscmeas.expected_period(code) / 2
     overrides = [f".temp {temp:g}", f".param vdd={vdd:g}"]
     times, values = oscmeas.simulate(corner.folder / f"{name}.sp", corner, f"Quorx drift, code {code}, {vdd:g} V, {temp:g} C",
-                                     oscmeas.dc_trim(code), stop, settings.max_step_ps * 1e-12, overrides)
+                                     oscmeas.dc_trim(code), stop, settings.max_step_ps * 1e-12, overrides,
+                                     node=oscmeas.CORE)
     rises, falls = oscmeas.rising_edges(times, values, vdd), oscmeas.falling_edges(times, values, vdd)
     edges = oscmeas.window_edges(rises, start, stop, 0, settings.measure, name)
-    return oscmeas.frequency_mhz(edges), oscmeas.duty_pct(edges, falls)
+    return oscmeas.frequency_mhz(edges) / 2, oscmeas.duty_pct(edges, falls)
 
 
 # CODE SEARCH
@@ -115,7 +116,7 @@ def main(arguments=None):
             rows.append(f"{temp:g},{vdd:g},{code},{mhz:.6f},{100 * (mhz / trim_mhz - 1):.4f},{duty:.3f}\n")
 
     with open(corner.folder / "drift.csv", "w") as table:
-        table.write("temp_c,vdd_v,code,freq_mhz,deviation_pct,duty_pct\n")
+        table.write("temp_c,vdd_v,code,freq_mhz,deviation_pct,core_duty_pct\n")
         table.writelines(rows)
     oscmeas.print_figures(figures(code, trim_mhz, len(found), grid))
 

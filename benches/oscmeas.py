@@ -14,6 +14,7 @@ MID_CODE = 64
 TOP_CODE = 127
 TRIM_BITS = 7
 EN_RISE = 100e-9
+CORE = "xdut.trig"     # the 32 MHz core, one rising edge a core period
 EDGE = 200e-12
 SKEW = 5e-12  # trim bit to bit
 CODE_CHANGE = EDGE + (TRIM_BITS - 1) * SKEW
@@ -111,8 +112,8 @@ def swept_trim(codes, changes):
     return lines
 
 
-def write_deck(path, corner, title, trim, stop, max_step, overrides=()):
-    """Write a transient deck that saves v(clk) with wrdata. Returns the data file."""
+def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="clk"):
+    """Write a transient deck that saves one node with wrdata. Returns the data file."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise MeasureError("PDK_ROOT is not set, so the standard cells cannot be found")
@@ -132,13 +133,13 @@ def write_deck(path, corner, title, trim, stop, max_step, overrides=()):
         "* TRIM INPUTS",
         *trim,
         "",
-        ".save v(clk)",
+        f".save v({node})",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran {spice_time(max_step)} {spice_time(stop)} 0 {spice_time(max_step)}",
-        f"wrdata {data} v(clk)",
+        f"wrdata {data} v({node})",
         ".endc",
         ".end",
     ]
@@ -172,15 +173,15 @@ def run_ngspice(deck):
         raise MeasureError(f"{deck.name}: ngspice exited with code {done.returncode} (see {log})")
 
 
-def read_wrdata(path, stop):
+def read_wrdata(path, stop, node="clk"):
     """Times and values of a one-vector wrdata file, checked to reach the stop time."""
     if not path.is_file():
         raise MeasureError(f"ngspice wrote no {path}")
     lines = path.read_text(errors="replace").splitlines()
     if not lines:
         raise MeasureError(f"{path} is empty")
-    if lines[0].split() != ["time", "v(clk)"]:
-        raise MeasureError(f"{path} starts with {lines[0].strip()[:60]!r}, not the column names time v(clk)")
+    if lines[0].split() != ["time", f"v({node})"]:
+        raise MeasureError(f"{path} starts with {lines[0].strip()[:60]!r}, not the column names time v({node})")
 
     times, values = [], []
     for number, line in enumerate(lines[1:], 2):
@@ -203,10 +204,10 @@ def read_wrdata(path, stop):
     return times, values
 
 
-def simulate(path, corner, title, trim, stop, max_step, overrides=()):
-    data = write_deck(path, corner, title, trim, stop, max_step, overrides)
+def simulate(path, corner, title, trim, stop, max_step, overrides=(), node="clk"):
+    data = write_deck(path, corner, title, trim, stop, max_step, overrides, node)
     run_ngspice(path)
-    return read_wrdata(data, stop)
+    return read_wrdata(data, stop, node)
 
 
 # WAVEFORM
@@ -242,7 +243,7 @@ def window_edges(rises, start, end, settle, measure, label):
     first, last = bisect.bisect_left(rises, start), bisect.bisect_left(rises, end)
     needed = settle + measure + 1
     if last - first < needed:
-        raise MeasureError(f"{label}: {last - first} CLK rising edges between {start * 1e6:.4f} and {end * 1e6:.4f} us, "
+        raise MeasureError(f"{label}: {last - first} rising edges between {start * 1e6:.4f} and {end * 1e6:.4f} us, "
                            f"{needed} needed")
     return rises[first + settle:first + needed]
 

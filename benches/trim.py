@@ -9,24 +9,27 @@ CODES = list(range(TOP_CODE + 1))
 
 def options(arguments=None):
     parser = argparse.ArgumentParser(description="Sweep every trim code of Quorx in one transient.")
-    parser.add_argument("--settle", type=int, default=1, help="CLK periods dropped after each code change")
-    parser.add_argument("--measure", type=int, default=2, help="CLK periods measured at each code")
-    parser.add_argument("--startup-us", type=float, default=2.0, help="time allowed from EN to the first code")
-    parser.add_argument("--margin", type=float, default=1.3, help="longest CLK period over the expected one")
-    # At tt, 100 ps gives the period within 0.01% of a 50 ps run at two thirds of the CPU time.
-    parser.add_argument("--max-step-ps", type=float, default=100.0)
+    parser.add_argument("--settle", type=int, default=0, help="core periods dropped after the first edge that follows a change")
+    parser.add_argument("--measure", type=int, default=1, help="core periods measured at each code")
+    parser.add_argument("--startup-us", type=float, default=0.6, help="time allowed from EN to the first code")
+    parser.add_argument("--margin", type=float, default=1.35, help="longest core period over the expected one")
+    # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
+    parser.add_argument("--max-step-ps", type=float, default=300.0)
     return parser.parse_args(arguments)
 
 
 def schedule(settle, measure, margin, start):
-    """Change time and analysis window of each code, in ascending order.
+    """Change time and analysis window of each code, in ascending order, in core periods.
+
+    The partial period that a change cuts is never measured, because each window
+    counts from the first core edge after the change.
 
     Code 0 is applied from time zero and measured after start-up. Every later
     window opens when its trim pins have settled and closes at the next change.
     """
     changes, windows, time = [], [], start
     for code in CODES:
-        length = (settle + measure + 1) * margin * oscmeas.expected_period(code)
+        length = (settle + measure + 1) * margin * oscmeas.expected_period(code) / 2
         changes.append(time if code else 0.0)
         windows.append((time + CODE_CHANGE if code else time, time + length))
         time += length
@@ -55,14 +58,15 @@ def main(arguments=None):
     changes, windows = schedule(settings.settle, settings.measure, settings.margin, start)
     stop = windows[-1][1]
     times, values = oscmeas.simulate(corner.folder / "trim.sp", corner, "Quorx trim sweep",
-                                     oscmeas.swept_trim(CODES, changes), stop, settings.max_step_ps * 1e-12)
+                                     oscmeas.swept_trim(CODES, changes), stop, settings.max_step_ps * 1e-12,
+                                     node=oscmeas.CORE)
 
     # PER CODE
     rises = oscmeas.rising_edges(times, values, corner.vdd)
     frequencies = []
     for code, (begin, end) in zip(CODES, windows):
         edges = oscmeas.window_edges(rises, begin, end, settings.settle, settings.measure, f"code {code}")
-        frequencies.append(oscmeas.frequency_mhz(edges))
+        frequencies.append(oscmeas.frequency_mhz(edges) / 2)
 
     with open(corner.folder / "trim.csv", "w") as table:
         table.write("code,freq_mhz\n")

@@ -66,7 +66,7 @@ def test_drift_matches_clock_model(bench_environment, tmp_path, f64, vdd_slope, 
     ("empty", "is empty"),
     ("garbled", "cannot be read"),
     ("short", "short of the"),
-    ("stuck", "0 CLK rising edges"),
+    ("stuck", "0 rising edges"),
 ])
 def test_failed_simulation_stops_the_bench(bench_environment, bench, mode, message):
     done = run_bench(bench, bench_environment | {"FAKE_NGSPICE_MODE": mode})

@@ -39,7 +39,7 @@ def test_window_drops_settling_periods():
     rises = [n * 1e-6 for n in range(10)]
 
     assert oscmeas.window_edges(rises, 2.5e-6, 8e-6, 1, 2, "code 3") == pytest.approx([4e-6, 5e-6, 6e-6])
-    with pytest.raises(MeasureError, match=r"code 3: 3 CLK rising edges .* 4 needed"):
+    with pytest.raises(MeasureError, match=r"code 3: 3 rising edges .* 4 needed"):
         oscmeas.window_edges(rises, 2.5e-6, 5.5e-6, 1, 2, "code 3")
 
 
@@ -105,8 +105,8 @@ def test_sweep_schedule():
     assert all(end == change for (_, end), change in zip(windows, changes[1:]))
     assert all(begin == change + oscmeas.CODE_CHANGE for (begin, _), change in zip(windows[1:], changes[1:]))
     length = [end - begin for begin, end in windows]
-    assert length[0] == pytest.approx(4 * 1.3 * 62.5e-9 * 0.65 / (0.65 + 0.7 * 64 / 127))
-    assert length[127] / length[0] == pytest.approx(1.35 / 0.65, rel=1e-3)
+    assert length[0] == pytest.approx(4 * 1.3 * 31.25e-9 * 0.65 / (0.65 + 0.7 * 64 / 127))
+    assert (length[127] + oscmeas.CODE_CHANGE) / length[0] == pytest.approx(1.35 / 0.65, rel=1e-6)
 
 
 # PICKS

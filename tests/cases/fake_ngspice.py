@@ -9,8 +9,8 @@ F64 = float(os.environ.get("FAKE_F64_MHZ", "16.5")) * 1e6
 VDD_SLOPE = float(os.environ.get("FAKE_VDD_SLOPE", "0.05"))  # per volt
 TEMP_SLOPE = float(os.environ.get("FAKE_TEMP_SLOPE", "-1e-4"))  # per kelvin
 DUTY = 0.47
-SETTLE_STRETCH = 1.05  # first period after a code change
-START_DELAY = 1e-6
+SETTLE_STRETCH = 1.05  # the period that a code change cuts
+START_DELAY = 0.3e-6
 RAMP = 300e-12
 
 MODE = os.environ.get("FAKE_NGSPICE_MODE", "model")
@@ -44,8 +44,8 @@ for line in deck.splitlines():
         ten = number(match[1])
     elif match := re.match(r"tran \S+ (\S+)", line):
         stop = number(match[1])
-    elif match := re.match(r"wrdata (\S+) v\(clk\)", line):
-        data = Path(match[1])
+    elif match := re.match(r"wrdata (\S+) v\((\S+)\)", line):
+        data, node = Path(match[1]), match[2]
     elif match := re.match(r"vtrim(\d) \S+ 0 pwl\((.*)\)", line):
         words = match[2].split()
         trim[int(match[1])] = ([number(word) for word in words[::2]], [level(word) for word in words[1::2]])
@@ -61,11 +61,13 @@ def code_at(time):
 
 
 # WAVEFORM
-points, time, previous = [(0.0, 0.0)], ten + START_DELAY, None
+points, time = [(0.0, 0.0)], ten + START_DELAY
 while time < stop and MODE != "stuck":
     code = code_at(time)
-    period = 1 / frequency(code, vdd, temp) * (SETTLE_STRETCH if previous not in (None, code) else 1)
-    previous = code
+    # The core node runs at twice the CLK frequency.
+    period = 1 / frequency(code, vdd, temp) / (2 if node == "xdut.trig" else 1)
+    if code_at(time + period) != code:
+        period *= SETTLE_STRETCH
     points += [(time, 0.0), (time + RAMP, vdd), (time + DUTY * period, vdd), (time + DUTY * period + RAMP, 0.0)]
     time += period
 end = stop / 2 if MODE == "short" else stop
@@ -82,7 +84,7 @@ if MODE == "timestep":
 if MODE == "empty":
     data.write_text("")
 elif MODE != "missing":
-    rows = [" time            v(clk)         "] + [f" {time:.8e}  {value:.8e} " for time, value in points]
+    rows = [f" time            v({node})         "] + [f" {time:.8e}  {value:.8e} " for time, value in points]
     if MODE == "garbled":
         rows[len(rows) // 2] = " 1.00000000e-06  -nan(ind)x "
     data.write_text("\n".join(rows) + "\n")
