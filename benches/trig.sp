@@ -11,8 +11,8 @@ vrunb runb 0 0
 vvr vr 0 0.4
 
 * SLOW RAMP
-* 0.1 to 0.9 V in 4 us, 0.2 mV/ns, far below the 10 mV/ns of the real ramp.
-vslow vcap_s 0 pwl(0 0.1 4u 0.9 8u 0.1)
+* 0.1 to 0.9 V in 2 us, 0.4 mV/ns, far below the 10 mV/ns of the real ramp.
+vslow vcap_s 0 pwl(0 0.1 2u 0.9 4u 0.1)
 xms vdd 0 vbp run vr ich_s isr_s ib_s i2_s i3_s if_s k6s k5s k4s k3s k2s k1s k0s quorx_mirror
 vchs ich_s 0 0.5
 xnss isr_s isr_s 0 0 sg13_lv_nmos w=2u l=4u
@@ -29,7 +29,7 @@ ep5c p5c 0 xmr.mb1 ib 1
 
 .save v(p5u) v(p5c) v(vcap_s) v(phi_s) v(vcap) v(phi) v(ib) v(ib_s) v(xmr.mb1) v(xms.mb1)
 .control
-tran 0.5n 8u 0 0.5n
+tran 0.5n 4u 0 0.5n
 meas tran vh find v(vcap_s) when v(phi_s)=0.6 rise=1
 meas tran vl find v(vcap_s) when v(phi_s)=0.6 fall=1
 let vh_mv = vh*1000
