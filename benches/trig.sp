@@ -13,15 +13,15 @@ vvr vr 0 0.4
 * SLOW RAMP
 * 0.1 to 0.9 V in 2 us, 0.4 mV/ns, far below the 10 mV/ns of the real ramp.
 vslow vcap_s 0 pwl(0 0.1 2u 0.9 4u 0.1)
-xms vdd 0 vbp run vr ich_s isr_s ib_s i2_s i3_s if_s k6s k5s k4s k3s k2s k1s k0s quorx_mirror
+xms vdd 0 vbp run vr ich_s isr_s ib_s i2_s i3_s if_s kfs k6s k5s k4s k3s k2s k1s k0s quorx_mirror
 vchs ich_s 0 0.5
 xnss isr_s isr_s 0 0 sg13_lv_nmos w=2u l=4u
-xts vdd 0 vcap_s ib_s i2_s i3_s if_s runb k6s k5s k4s k3s k2s k1s k0s trim6 trim5 trim4 trim3 trim2 trim1 trim0 phi_s phib_s trig_s quorx_trig
+xts vdd 0 vcap_s ib_s i2_s i3_s if_s kfs run runb k6s k5s k4s k3s k2s k1s k0s trim6 trim5 trim4 trim3 trim2 trim1 trim0 phi_s phib_s trig_s quorx_trig
 
 * REAL RAMP
-xmr vdd 0 vbp run vr ich isr ib i2 i3 if k6 k5 k4 k3 k2 k1 k0 quorx_mirror
+xmr vdd 0 vbp run vr ich isr ib i2 i3 if kf k6 k5 k4 k3 k2 k1 k0 quorx_mirror
 xcap vdd 0 ich isr phi phib runb vcap quorx_tcap
-xtr vdd 0 vcap ib i2 i3 if runb k6 k5 k4 k3 k2 k1 k0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 phi phib trig quorx_trig
+xtr vdd 0 vcap ib i2 i3 if kf run runb k6 k5 k4 k3 k2 k1 k0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 phi phib trig quorx_trig
 
 * P5 HEADROOM PROBES
 ep5u p5u 0 vdd xmr.mb1 1

@@ -11,7 +11,7 @@ def options(arguments=None):
     parser = argparse.ArgumentParser(description="Sweep every trim code of Quorx in one transient.")
     parser.add_argument("--settle", type=int, default=0, help="core periods dropped after the first edge that follows a change")
     parser.add_argument("--measure", type=int, default=1, help="core periods measured at each code")
-    parser.add_argument("--startup-us", type=float, default=0.6, help="time allowed from EN to the first code")
+    parser.add_argument("--startup-us", type=float, default=1.0, help="time allowed from EN to the first code")
     parser.add_argument("--margin", type=float, default=1.35, help="longest core period over the expected one")
     # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
     parser.add_argument("--max-step-ps", type=float, default=300.0)

@@ -1,5 +1,5 @@
 * Quorx cascoded PMOS mirror bank
-.subckt quorx_mirror VDD VSS VBP RUN VR ICH ISR IB I2 I3 IF IK6 IK5 IK4 IK3 IK2 IK1 IK0
+.subckt quorx_mirror VDD VSS VBP RUN VR ICH ISR IB I2 I3 IF IKF IK6 IK5 IK4 IK3 IK2 IK1 IK0
 
 * MASTER INTO VR
 xpm1 mm1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit of 4 uA, long L for matching and rout
@@ -33,22 +33,31 @@ xch2 I3 VBC mh2 VDD sg13_lv_pmos w=2u l=0.5u   ; narrow cascode
 xpf1 mf1 VBP VDD VDD sg13_lv_pmos w=2u l=2u    ; quarter unit, 1 uA
 xcf1 IF VBC mf1 VDD sg13_lv_pmos w=2u l=0.5u   ; cascode
 
-* k I_B AS A BINARY-WEIGHTED SOURCE (P3)
-* Bit i gives 2^i x 62.5 nA, so the seven bits sum to k I_B = 127/64 I_B.
-xpk6 mk6 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit, 64 LSB
-xck6 IK6 VBC mk6 VDD sg13_lv_pmos w=8u l=0.5u  ; cascode
-xpk5 mk5 VBP VDD VDD sg13_lv_pmos w=4u l=2u    ; half unit, same L for ratio accuracy
-xck5 IK5 VBC mk5 VDD sg13_lv_pmos w=4u l=0.5u  ; cascode
-xpk4 mk4 VBP VDD VDD sg13_lv_pmos w=2u l=2u    ; quarter unit
-xck4 IK4 VBC mk4 VDD sg13_lv_pmos w=2u l=0.5u  ; cascode
-xpk3 mk3 VBP VDD VDD sg13_lv_pmos w=1u l=2u    ; eighth unit
-xck3 IK3 VBC mk3 VDD sg13_lv_pmos w=1u l=0.5u  ; cascode
-xpk2 mk2 VBP VDD VDD sg13_lv_pmos w=0.5u l=2u  ; sixteenth unit
-xck2 IK2 VBC mk2 VDD sg13_lv_pmos w=0.5u l=0.5u ; cascode
-xpk1 mk1 VBP VDD VDD sg13_lv_pmos w=0.5u l=4u  ; longer L below minimum width
-xck1 IK1 VBC mk1 VDD sg13_lv_pmos w=0.5u l=0.5u ; cascode
-xpk0 mk0 VBP VDD VDD sg13_lv_pmos w=0.5u l=8u  ; longer L below minimum width
-xck0 IK0 VBC mk0 VDD sg13_lv_pmos w=0.5u l=0.5u ; cascode
+* k I_B AS A FIXED PART AND SEVEN BINARY BITS (P3)
+* The fixed part is 120 LSB and bit i is 2^i LSB, so the window follows 120 + code.
+* Every source is built of 0.5u/4u fingers, because narrow devices carry more current
+* per width and plain width scaling put the code 63 to 64 carry 7 LSB out. The cascodes scale
+* with the bits, so the charge that their drains take at each phase change scales with the code.
+xpkf mkf VBP VDD VDD sg13_lv_pmos w=15u l=4u ng=30 ; 120 LSB, thirty fingers
+xckf IKF VBC mkf VDD sg13_lv_pmos w=8u l=0.5u      ; cascode
+xpk6 mk6 VBP VDD VDD sg13_lv_pmos w=8u l=4u ng=16  ; 64 LSB, sixteen fingers
+xck6 IK6 VBC mk6 VDD sg13_lv_pmos w=8u l=0.5u      ; cascode
+xpk5 mk5 VBP VDD VDD sg13_lv_pmos w=4u l=4u ng=8   ; 32 LSB
+xck5 IK5 VBC mk5 VDD sg13_lv_pmos w=4u l=0.5u      ; cascode
+xpk4 mk4 VBP VDD VDD sg13_lv_pmos w=2u l=4u ng=4   ; 16 LSB
+xck4 IK4 VBC mk4 VDD sg13_lv_pmos w=2u l=0.5u      ; cascode
+xpk3 mk3 VBP VDD VDD sg13_lv_pmos w=1u l=4u ng=2   ; 8 LSB
+xck3 IK3 VBC mk3 VDD sg13_lv_pmos w=1u l=0.5u      ; cascode
+xpk2 mk2 VBP VDD VDD sg13_lv_pmos w=0.5u l=4u      ; 4 LSB, one finger
+xck2 IK2 VBC mk2 VDD sg13_lv_pmos w=0.5u l=0.5u    ; cascode
+xpk1a mk1a VBP VDD VDD sg13_lv_pmos w=0.5u l=4u    ; 2 LSB, two fingers in series
+xpk1b mk1 VBP mk1a VDD sg13_lv_pmos w=0.5u l=4u    ; second of the pair
+xck1 IK1 VBC mk1 VDD sg13_lv_pmos w=0.25u l=0.5u   ; cascode, drain scaled with the bit
+xpk0a mk0a VBP VDD VDD sg13_lv_pmos w=0.5u l=4u    ; 1 LSB, four fingers in series
+xpk0b mk0b VBP mk0a VDD sg13_lv_pmos w=0.5u l=4u   ; series
+xpk0c mk0c VBP mk0b VDD sg13_lv_pmos w=0.5u l=4u   ; series
+xpk0d mk0 VBP mk0c VDD sg13_lv_pmos w=0.5u l=4u    ; series
+xck0 IK0 VBC mk0 VDD sg13_lv_pmos w=0.15u l=0.5u   ; cascode, drain scaled with the bit
 
 * CASCODE BIAS
 * The bias branch is not cascoded by VBC, because VBC sits at VDD until this branch pulls it down.

@@ -2,20 +2,20 @@
 .subckt quorx_tcap VDD VSS ICH ISR PHI PHIB RUNB VCAP
 
 * TIMING CAPACITOR
-xc1 VCAP VSS cap_cmim w=11.2u l=11.2u     ; unit of 0.19 pF, four make C near 0.76 pF
-xc2 VCAP VSS cap_cmim w=11.2u l=11.2u     ; unit
-xc3 VCAP VSS cap_cmim w=11.2u l=11.2u     ; unit
-xc4 VCAP VSS cap_cmim w=11.2u l=11.2u     ; unit
+xc1 VCAP VSS cap_cmim w=11.7u l=11.7u     ; unit of 0.21 pF, four make C near 0.83 pF
+xc2 VCAP VSS cap_cmim w=11.7u l=11.7u     ; unit
+xc3 VCAP VSS cap_cmim w=11.7u l=11.7u     ; unit
+xc4 VCAP VSS cap_cmim w=11.7u l=11.7u     ; unit
 
 * CHARGE STEERING
-xsc1 ICH PHI VCAP VDD sg13_lv_pmos w=2u l=0.13u   ; on while charging, small for low injection
-xsc2 ICH PHIB VSS VDD sg13_lv_pmos w=2u l=0.13u   ; dump keeps the source flowing
+xsc1 ICH PHI VCAP VDD sg13_lv_pmos w=1u l=0.13u   ; on while charging, small for low injection
+xsc2 ICH PHIB VSS VDD sg13_lv_pmos w=1u l=0.13u   ; dump keeps the source flowing
 
 * SINK
 xnr ISR ISR VSS VSS sg13_lv_nmos w=2u l=4u     ; diode of the sink mirror, long L for matching
 xns nsd ISR VSS VSS sg13_lv_nmos w=2u l=4u     ; single long sink, V_DSAT near 0.13 V
-xss1 nsd PHI VCAP VSS sg13_lv_nmos w=2u l=0.13u   ; on while discharging
-xss2 nsd PHIB VDD VSS sg13_lv_nmos w=2u l=0.13u   ; dump keeps the sink flowing
+xss1 nsd PHI VCAP VSS sg13_lv_nmos w=1u l=0.13u   ; on while discharging, small for low injection
+xss2 nsd PHIB VDD VSS sg13_lv_nmos w=1u l=0.13u   ; dump keeps the sink flowing
 
 * RESET WHILE STOPPED
 xrst VCAP RUNB VSS VSS sg13_lv_nmos w=1u l=0.13u   ; clears C, minimum size for low leakage

@@ -1,5 +1,5 @@
 * Quorx current-controlled-hysteresis trigger
-.subckt quorx_trig VDD VSS VCAP IB I2 I3 IF RUNB IK6 IK5 IK4 IK3 IK2 IK1 IK0 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PHI PHIB TRIG
+.subckt quorx_trig VDD VSS VCAP IB I2 I3 IF IKF RUN RUNB IK6 IK5 IK4 IK3 IK2 IK1 IK0 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PHI PHIB TRIG
 
 * CURRENT COMPARATOR
 * N1 sits in its own p-well with the bulk at its source, so body effect stays out of dV.
@@ -29,6 +29,39 @@ xnr8 vfr vfr VSS VSS sg13_lv_nmos w=1u l=0.5u    ; replica
 xn2off I2 RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; holds the charging phase while stopped
 xn3off I3 RUNB VDD VSS sg13_lv_nmos w=0.5u l=0.13u   ; same for the third stage
 
+* PTAT SHARE OF THE WINDOW
+* A weak-inversion beta multiplier sinks n Vt ln(4) / R_P out of N1's source while charging.
+* The window then shrinks in proportion to absolute temperature, which cancels the growth of
+* the trigger's overshoot with temperature.
+xpa pa pb VDD VDD sg13_lv_pmos w=2u l=4u         ; mirror, long L against supply
+xpb pb pb VDD VDD sg13_lv_pmos w=2u l=4u         ; diode of the mirror
+xna1 pa pa VSS VSS sg13_lv_nmos w=10u l=1u       ; two units, weak inversion near 2 uA
+xna2 pa pa VSS VSS sg13_lv_nmos w=10u l=1u       ; unit
+xnb1 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; eight units, ratio 4 to the diode
+xnb2 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
+xnb3 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
+xnb4 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
+xnb5 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
+xnb6 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
+xnb7 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
+xnb8 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
+xrp pr VSS VSS rppd w=0.5u l=68u b=0           ; 35 kOhm, 1.4 uA at 27 C
+xnx1 px pa VSS VSS sg13_lv_nmos w=10u l=1u       ; output, two units as the diode
+xnx2 px pa VSS VSS sg13_lv_nmos w=10u l=1u       ; unit
+xsx1 px PHIB S VSS sg13_lv_nmos w=1u l=0.13u     ; from N1's source while charging
+xsx2 px PHI VDD VSS sg13_lv_nmos w=1u l=0.13u    ; dump while discharging
+
+* PTAT START-UP AND STOP
+* With the loop at zero current, Y rises and the start device pulls the mirror on. Once the
+* diode runs, its two-unit copy holds Y low against the weak pull-up.
+xsy1 py RUNB VDD VDD sg13_lv_pmos w=0.5u l=40u   ; weak pull-up, near 0.3 uA
+xsy2 py pa VSS VSS sg13_lv_nmos w=10u l=1u       ; copy of a diode unit, holds Y low
+xsy3 py pa VSS VSS sg13_lv_nmos w=10u l=1u       ; second unit
+xst pb py VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; start device
+xoffp pb RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; mirror off while stopped
+xoffn pa RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; diode off while stopped
+xoffy py RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; start off while stopped
+
 * PHASES
 xi0n phi_n I3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; light load on I3
 xi0p phi_n I3 VDD VDD sg13_lv_pmos w=1u l=0.13u      ; light load on I3
@@ -44,36 +77,43 @@ xi5n TRIG trig_n VSS VSS sg13_lv_nmos w=1u l=0.13u   ; divider clock buffer
 xi5p TRIG trig_n VDD VDD sg13_lv_pmos w=2u l=0.13u   ; divider clock buffer
 
 * P3 STEERING
-* Each bit's source goes to tap A or tap B while charging and to ground while discharging.
+* The fixed part and every bit with its code bit set go into N1's source while charging, and
+* everything else goes to the dump node PD, so all of P3 enters the string at one node at every code.
+* PD sits near N1's source, so the source and switch nodes hardly move when a bit is switched.
 * The switches carry only cascoded source currents, so their resistance drops out of dV.
+* Their widths scale with the bits to keep the switched charge in proportion to the current.
+xspf IKF PHIB S VSS sg13_lv_nmos w=1u l=0.13u       ; fixed part, on while charging
+xsdf IKF PHI pd VSS sg13_lv_nmos w=1u l=0.13u      ; dump while discharging
+xpd1 pd pd VSS VSS sg13_lv_nmos w=10u l=0.5u        ; dump diode, weak inversion near 0.15 V
+xpd2 pd pd VSS VSS sg13_lv_nmos w=10u l=0.5u        ; second half of the dump diode
 xsp6 IK6 PHIB k6 VSS sg13_lv_nmos w=1u l=0.13u      ; on while charging
-xsd6 IK6 PHI VSS VSS sg13_lv_nmos w=1u l=0.13u      ; dump while discharging
-xsa6 k6 trimb6 tapa VSS sg13_lv_nmos w=1u l=0.13u  ; bit low, into tap A
-xsb6 k6 TRIM6 S VSS sg13_lv_nmos w=1u l=0.13u     ; bit high, into tap B
-xsp5 IK5 PHIB k5 VSS sg13_lv_nmos w=1u l=0.13u      ; on while charging
-xsd5 IK5 PHI VSS VSS sg13_lv_nmos w=1u l=0.13u      ; dump while discharging
-xsa5 k5 trimb5 tapa VSS sg13_lv_nmos w=1u l=0.13u  ; bit low, into tap A
-xsb5 k5 TRIM5 S VSS sg13_lv_nmos w=1u l=0.13u     ; bit high, into tap B
-xsp4 IK4 PHIB k4 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging
-xsd4 IK4 PHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; dump while discharging
-xsa4 k4 trimb4 tapa VSS sg13_lv_nmos w=0.5u l=0.13u  ; bit low, into tap A
-xsb4 k4 TRIM4 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into tap B
-xsp3 IK3 PHIB k3 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging
-xsd3 IK3 PHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; dump while discharging
-xsa3 k3 trimb3 tapa VSS sg13_lv_nmos w=0.5u l=0.13u  ; bit low, into tap A
-xsb3 k3 TRIM3 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into tap B
-xsp2 IK2 PHIB k2 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging
-xsd2 IK2 PHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; dump while discharging
-xsa2 k2 trimb2 tapa VSS sg13_lv_nmos w=0.5u l=0.13u  ; bit low, into tap A
-xsb2 k2 TRIM2 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into tap B
-xsp1 IK1 PHIB k1 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging
-xsd1 IK1 PHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; dump while discharging
-xsa1 k1 trimb1 tapa VSS sg13_lv_nmos w=0.5u l=0.13u  ; bit low, into tap A
-xsb1 k1 TRIM1 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into tap B
-xsp0 IK0 PHIB k0 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging
-xsd0 IK0 PHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; dump while discharging
-xsa0 k0 trimb0 tapa VSS sg13_lv_nmos w=0.5u l=0.13u  ; bit low, into tap A
-xsb0 k0 TRIM0 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into tap B
+xsd6 IK6 PHI pd VSS sg13_lv_nmos w=1u l=0.13u      ; dump while discharging
+xsa6 k6 trimb6 pd VSS sg13_lv_nmos w=1u l=0.13u   ; bit low, to the dump node
+xsb6 k6 TRIM6 S VSS sg13_lv_nmos w=1u l=0.13u     ; bit high, into N1's source
+xsp5 IK5 PHIB k5 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging
+xsd5 IK5 PHI pd VSS sg13_lv_nmos w=0.5u l=0.13u      ; dump while discharging
+xsa5 k5 trimb5 pd VSS sg13_lv_nmos w=0.5u l=0.13u   ; bit low, to the dump node
+xsb5 k5 TRIM5 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into N1's source
+xsp4 IK4 PHIB k4 VSS sg13_lv_nmos w=0.3u l=0.13u      ; on while charging
+xsd4 IK4 PHI pd VSS sg13_lv_nmos w=0.3u l=0.13u      ; dump while discharging
+xsa4 k4 trimb4 pd VSS sg13_lv_nmos w=0.3u l=0.13u   ; bit low, to the dump node
+xsb4 k4 TRIM4 S VSS sg13_lv_nmos w=0.3u l=0.13u     ; bit high, into N1's source
+xsp3 IK3 PHIB k3 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsd3 IK3 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
+xsa3 k3 trimb3 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
+xsb3 k3 TRIM3 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
+xsp2 IK2 PHIB k2 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsd2 IK2 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
+xsa2 k2 trimb2 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
+xsb2 k2 TRIM2 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
+xsp1 IK1 PHIB k1 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsd1 IK1 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
+xsa1 k1 trimb1 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
+xsb1 k1 TRIM1 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
+xsp0 IK0 PHIB k0 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsd0 IK0 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
+xsa0 k0 trimb0 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
+xsb0 k0 TRIM0 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
 
 * TRIM COMPLEMENTS
 xtn6 trimb6 TRIM6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; complement, light load
@@ -92,39 +132,40 @@ xtn0 trimb0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; complement, light load
 xtp0 trimb0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u     ; complement
 
 * R_S TAP STRING
-* Tap A is 13 units up and tap B, N1's source, 27, so dV follows 13 + 14 code/127 units.
-xru01 r1 VSS VSS rppd w=2u l=4.9u b=0   ; unit near 0.68 kOhm, 20 make R_S at code 64
-xru02 r2 r1 VSS rppd w=2u l=4.9u b=0   ; unit
-xru03 r3 r2 VSS rppd w=2u l=4.9u b=0   ; unit
-xru04 r4 r3 VSS rppd w=2u l=4.9u b=0   ; unit
-xru05 r5 r4 VSS rppd w=2u l=4.9u b=0   ; unit
-xru06 r6 r5 VSS rppd w=2u l=4.9u b=0   ; unit
-xru07 r7 r6 VSS rppd w=2u l=4.9u b=0   ; unit
-xru08 r8 r7 VSS rppd w=2u l=4.9u b=0   ; unit
-xru09 r9 r8 VSS rppd w=2u l=4.9u b=0   ; unit
-xru10 r10 r9 VSS rppd w=2u l=4.9u b=0   ; unit
-xru11 r11 r10 VSS rppd w=2u l=4.9u b=0   ; unit
-xru12 r12 r11 VSS rppd w=2u l=4.9u b=0   ; unit
-xru13 tapa r12 VSS rppd w=2u l=4.9u b=0   ; unit
-xru14 r14 tapa VSS rppd w=2u l=4.9u b=0   ; unit
-xru15 r15 r14 VSS rppd w=2u l=4.9u b=0   ; unit
-xru16 r16 r15 VSS rppd w=2u l=4.9u b=0   ; unit
-xru17 r17 r16 VSS rppd w=2u l=4.9u b=0   ; unit
-xru18 r18 r17 VSS rppd w=2u l=4.9u b=0   ; unit
-xru19 r19 r18 VSS rppd w=2u l=4.9u b=0   ; unit
-xru20 r20 r19 VSS rppd w=2u l=4.9u b=0   ; unit
-xru21 r21 r20 VSS rppd w=2u l=4.9u b=0   ; unit
-xru22 r22 r21 VSS rppd w=2u l=4.9u b=0   ; unit
-xru23 r23 r22 VSS rppd w=2u l=4.9u b=0   ; unit
-xru24 r24 r23 VSS rppd w=2u l=4.9u b=0   ; unit
-xru25 r25 r24 VSS rppd w=2u l=4.9u b=0   ; unit
-xru26 r26 r25 VSS rppd w=2u l=4.9u b=0   ; unit
-xru27 S r26 VSS rppd w=2u l=4.9u b=0   ; unit
+* Equal units from ground up to N1's source.
+xru01 r1 VSS VSS rppd w=2u l=3.9u b=0   ; unit near 0.55 kOhm, 27 make R_S
+xru02 r2 r1 VSS rppd w=2u l=3.9u b=0   ; unit
+xru03 r3 r2 VSS rppd w=2u l=3.9u b=0   ; unit
+xru04 r4 r3 VSS rppd w=2u l=3.9u b=0   ; unit
+xru05 r5 r4 VSS rppd w=2u l=3.9u b=0   ; unit
+xru06 r6 r5 VSS rppd w=2u l=3.9u b=0   ; unit
+xru07 r7 r6 VSS rppd w=2u l=3.9u b=0   ; unit
+xru08 r8 r7 VSS rppd w=2u l=3.9u b=0   ; unit
+xru09 r9 r8 VSS rppd w=2u l=3.9u b=0   ; unit
+xru10 r10 r9 VSS rppd w=2u l=3.9u b=0   ; unit
+xru11 r11 r10 VSS rppd w=2u l=3.9u b=0   ; unit
+xru12 r12 r11 VSS rppd w=2u l=3.9u b=0   ; unit
+xru13 r13 r12 VSS rppd w=2u l=3.9u b=0   ; unit
+xru14 r14 r13 VSS rppd w=2u l=3.9u b=0   ; unit
+xru15 r15 r14 VSS rppd w=2u l=3.9u b=0   ; unit
+xru16 r16 r15 VSS rppd w=2u l=3.9u b=0   ; unit
+xru17 r17 r16 VSS rppd w=2u l=3.9u b=0   ; unit
+xru18 r18 r17 VSS rppd w=2u l=3.9u b=0   ; unit
+xru19 r19 r18 VSS rppd w=2u l=3.9u b=0   ; unit
+xru20 r20 r19 VSS rppd w=2u l=3.9u b=0   ; unit
+xru21 r21 r20 VSS rppd w=2u l=3.9u b=0   ; unit
+xru22 r22 r21 VSS rppd w=2u l=3.9u b=0   ; unit
+xru23 r23 r22 VSS rppd w=2u l=3.9u b=0   ; unit
+xru24 r24 r23 VSS rppd w=2u l=3.9u b=0   ; unit
+xru25 r25 r24 VSS rppd w=2u l=3.9u b=0   ; unit
+xru26 r26 r25 VSS rppd w=2u l=3.9u b=0   ; unit
+xru27 S r26 VSS rppd w=2u l=3.9u b=0   ; unit
 
 * ESTIMATED WIRE LOAD
 cw1 IB VSS 5f
 cw2 I2 VSS 3f
 cw3 I3 VSS 3f
 cw4 S VSS 10f
-cw5 tapa VSS 10f
+cw6 pa VSS 5f
+cw7 pb VSS 5f
 .ends quorx_trig

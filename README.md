@@ -11,7 +11,7 @@ Quorx is a 16 MHz relaxation oscillator for IHP SG13G2 that clocks a chip's alwa
               └────────────────────┴─────────────────────────┴───────────────────────────────────────────┘
 ```
 
-The period is T = 2 (k/p) C R_S(code) + 2 t_d, with k = 127/64 and p = 2. The trim code moves R_S from 0.65 to 1.35 of its code-64 value in 127 equal steps. The converter's resistor follows the same law, so the window dV on the capacitor stays near 0.12 V at every code.
+The period is T = 2 (k/p) C R_S(code) + 2 t_d, with k near 2.5 and p = 2. A PTAT current drawn from N1's source while charging shrinks the window as the trigger's overshoot grows with temperature. The trim code moves R_S from 0.65 to 1.35 of its code-64 value in 127 equal steps. The converter's resistor follows the same law, so the window on the capacitor stays about the same at every code.
 
 ## Ports
 
@@ -33,8 +33,8 @@ READY is planned and not built yet.
 | quorx_ota | two-stage Miller OTA, PMOS input pair, 36 kOhm rppd nulling resistor and 3 pF |
 | quorx_vi | the OTA, R(code) of 118 + code rppd units with binary NMOS shorting switches, VBP held on the bias diode while stopped |
 | quorx_mirror | cascoded PMOS bank on VBP: master, charge source, sink reference, I_B, second and third stage loads, floor replica, seven binary-weighted P3 bits, cascode bias |
-| quorx_tcap | 4 x 0.19 pF MIM, PMOS charge steering, long NMOS sink with steering, reset |
-| quorx_trig | N1 current comparator with clamp and floor, current-defined second and third stages, P3 bit steering into taps A and B of a 27-unit rppd string, phase buffers |
+| quorx_tcap | 4 x 0.21 pF MIM, PMOS charge steering, long NMOS sink with steering, reset |
+| quorx_trig | N1 current comparator with clamp and floor, current-defined second and third stages, P3 bit steering into taps A and B of a 27-unit rppd string, a PTAT sink on N1's source while charging, phase buffers |
 | quorx_div | EN synchroniser and toggle flop on TRIG, RUN logic, CLK driver |
 
 Each cell is one hand-written subcircuit in `ip/`, and `ip/quorx.sp` holds only their instances. Estimated wire loads sit inside each leaf, and the kit computes junction areas.
