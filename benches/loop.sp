@@ -22,14 +22,14 @@ xvi0 vdd 0 vref run runb code0 code0 code0 code0 code0 code0 code0 vr0 ota0 quor
 lbrk0 ota0 bank0 1g
 cinj0 bank0 inj0 1
 vinj0 inj0 0 dc 0 ac 1
-xbank0 vdd 0 bank0 run vr0 ich0 isr0 ib0 i2_0 i3_0 if0 ik6_0 ik5_0 ik4_0 ik3_0 ik2_0 ik1_0 ik0_0 quorx_mirror
+xbank0 vdd 0 bank0 run vr0 ich0 isr0 ib0 i2_0 i3_0 if0 ikf_0 ik6_0 ik5_0 ik4_0 ik3_0 ik2_0 ik1_0 ik0_0 quorx_mirror
 
 * CODE 127
 xvi127 vdd 0 vref run runb code127 code127 code127 code127 code127 code127 code127 vr127 ota127 quorx_vi
 lbrk127 ota127 bank127 1g
 cinj127 bank127 inj127 1
 vinj127 inj127 0 dc 0 ac 1
-xbank127 vdd 0 bank127 run vr127 ich127 isr127 ib127 i2_127 i3_127 if127 ik6_127 ik5_127 ik4_127 ik3_127 ik2_127 ik1_127 ik0_127 quorx_mirror
+xbank127 vdd 0 bank127 run vr127 ich127 isr127 ib127 i2_127 i3_127 if127 ikf_127 ik6_127 ik5_127 ik4_127 ik3_127 ik2_127 ik1_127 ik0_127 quorx_mirror
 
 * BANK OUTPUT TERMINATIONS
 vich0 ich0 0 0.5
@@ -44,6 +44,8 @@ vi3_0 i3_0 0 0.6
 vi3_127 i3_127 0 0.6
 vif0 if0 0 0.5
 vif127 if127 0 0.5
+vikf_0 ikf_0 0 0.2
+vikf_127 ikf_127 0 0.2
 vik6_0 ik6_0 0 0.2
 vik5_0 ik5_0 0 0.2
 vik4_0 ik4_0 0 0.2

@@ -5,13 +5,13 @@ Quorx is a 16 MHz relaxation oscillator for IHP SG13G2 that clocks a chip's alwa
 ```
  VREF ──►┌──────────┐ VBP  ┌────────────────┐ ICH, ISR ┌─────────────┐ VCAP ┌──────────────┐ TRIG ┌───────────┐
  TRIM ──►│ quorx_vi │─────►│ quorx_mirror   │─────────►│ quorx_tcap  │─────►│ quorx_trig   │─────►│ quorx_div │──► CLK
-         │ OTA + R  │◄─────│ cascoded bank  │          │ C, steering │◄─────│ N1, R_S taps │      │ ÷2, EN    │
+         │ OTA + R  │◄─────│ cascoded bank  │          │ C, steering │◄─────│ N1, R_S, P3  │      │ ÷2, EN    │
          └──────────┘  VR  └────────────────┘──IB, I2, I3, IF, IK6..0─────►└──────────────┘      └───────────┘
               ▲                    ▲                         ▲ RUN, RUNB                                 │
               └────────────────────┴─────────────────────────┴───────────────────────────────────────────┘
 ```
 
-The period is T = 2 (k/p) C R_S(code) + 2 t_d, with k near 2.5 and p = 2. A PTAT current drawn from N1's source while charging shrinks the window as the trigger's overshoot grows with temperature. The trim code moves R_S from 0.65 to 1.35 of its code-64 value in 127 equal steps. The converter's resistor follows the same law, so the window on the capacitor stays about the same at every code.
+The period is T = 2 C dV / I_C + 2 t_d. The trim code sets the converter's resistor to 118 + code units, so I_C falls as the code rises and the period grows with it. The window current P3 is a fixed part of 120 steps plus the code in binary bits, all steered into N1's source, so dV = k I_B R_S keeps its value at every code while I_B follows the resistor. A PTAT current drawn from N1's source while charging shrinks the window as the trigger's overshoot grows with temperature.
 
 ## Ports
 
@@ -32,41 +32,36 @@ READY is planned and not built yet.
 |---|---|
 | quorx_ota | two-stage Miller OTA, PMOS input pair, 36 kOhm rppd nulling resistor and 3 pF |
 | quorx_vi | the OTA, R(code) of 118 + code rppd units with binary NMOS shorting switches, VBP held on the bias diode while stopped |
-| quorx_mirror | cascoded PMOS bank on VBP: master, charge source, sink reference, I_B, second and third stage loads, floor replica, seven binary-weighted P3 bits, cascode bias |
+| quorx_mirror | cascoded PMOS bank on VBP: master, charge source, sink reference, I_B, second and third stage loads, floor replica, a fixed part and seven binary bits of P3 in matched fingers, cascode bias |
 | quorx_tcap | 4 x 0.21 pF MIM, PMOS charge steering, long NMOS sink with steering, reset |
-| quorx_trig | N1 current comparator with clamp and floor, current-defined second and third stages, P3 bit steering into taps A and B of a 27-unit rppd string, a PTAT sink on N1's source while charging, phase buffers |
+| quorx_trig | N1 current comparator with clamp and floor, current-defined second and third stages, P3 steering into N1's source or a dump diode, a 27-unit rppd string, a PTAT sink on N1's source while charging, phase buffers |
 | quorx_div | EN synchroniser and toggle flop on TRIG, RUN logic, CLK driver |
 
 Each cell is one hand-written subcircuit in `ip/`, and `ip/quorx.sp` holds only their instances. Estimated wire loads sit inside each leaf, and the kit computes junction areas.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). "CI" is the `signoff run signoff/quorx.toml` of `.ci/run` on the commit that adds this table; its tables are left in `build/signoff/quorx/`.
+All figures come from the schematic (no block is drawn yet). They are from the `signoff run signoff/quorx.toml` of `.ci/run` on a clean clone, whose tables are left in `build/signoff/quorx/`, except the loop figures, which come from `signoff sim signoff/quorx.toml loop` on the same circuits.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| oscillates_tt | 14.4 to 17.6 MHz | 16.07 MHz | tt | met |
-| untrimmed frequency, code 64 | (trim covers it) | 15.45 to 16.14 MHz | all five | osc bench |
+| oscillates_tt | 14.4 to 17.6 MHz | 15.38 MHz | tt | met |
+| freq_trimmed | 15.76 to 16.24 MHz | 15.94 MHz at code 59 | tt | met |
+| freq_deviation | within 4% | 1.49% tt, 2.41% slow, 3.22% fast, 1.73% sf, 1.25% fs | all five | met |
+| freq_deviation_2pct (stretch) | within 2% | as above | all five | missed at slow and fast |
+| freq_sigma | below 3% | 0.88% (30 fixed-seed samples) | tt | met |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 9.99 to 12.14 MHz and 24.2 to 28.4 MHz | all five | met |
+| trim_step | at most 2% | 1.22 to 1.55% | all five | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.06 to 16.85 MHz | all five | missed at slow, sf and fast |
 | full_swing | at least 90% | 100% | all five | met |
 | duty_cycle | 45 to 55% | 49.94 to 49.98% | all five | met |
-| startup | at most 2 us | 0.11 to 0.29 us | all five | met |
-| supply_current | below 80 uA | 63.2 uA at tt (55.5 to 73.5 uA over the corners) | tt | met |
-| freq_sigma | below 3% | 1.31% (30 fixed-seed samples) | tt | met |
+| startup | at most 2 us | 0.12 to 0.30 us | all five | met |
+| supply_current | below 80 uA | 69.7 uA (59 to 85 uA over the corners) | tt | met |
 | converter_pm | at least 55 deg | 67.0 to 83.2 deg | all five | met |
-| freq_deviation | within 4% | 12.3 to 12.6%, worst at 125 C and 1.32 V | tt, slow, fs | missed, pending |
-| trim rows | see the specification | the sweep stopped on a simulator time-step failure | tt, sf, fast | pending |
+| last_pulse (own) | at least 95% | 99.87 to 99.95% | all five | met |
+| rs_ratio_drift (own) | at most 0.2% | 0.03 to 0.41% | all five | missed at fast, pending |
 
-The figures above are from the CI `signoff run` of the first complete configuration (schematic). The drift search trimmed tt to 16.06 MHz at code 64, slow to 15.92 MHz at code 50 and fs to 15.99 MHz at code 65, all at 1.2 V and 27 C.
-
-Block benches, from `signoff sim signoff/quorx.toml BENCH` at the five corners (schematic):
-
-| Figure | Value |
-|---|---|
-| trigger window dV (trig, slow ramp) | 113 to 119 mV |
-| trigger delay, high and low trip (trig, real ramp) | 0.14 to 0.98 ns and 3.1 to 4.6 ns |
-| R_S at code 64 (rs, 27 C) | 13.4 kOhm at tt, 12.1 to 14.7 over the corners |
-| R_S ratios to code 64 (rs) | 0.648 and 1.346 |
-| last CLK pulse when EN falls (div) | 99.87 to 99.95% of nominal |
+The trimmed codes at 1.2 V and 27 C are 59 (tt), 46 (slow), 72 (fast), 53 (sf) and 63 (fs). The drift figures are the worst of 1.08, 1.2 and 1.32 V at -40, 27 and 125 C, with the code found at 27 C and 1.2 V.
 
 ## Use
 
@@ -90,7 +85,7 @@ make test        # own tests, then signoff run on every configuration in signoff
 | drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
 | loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
 | trig | trigger on a slow ramp and on the real capacitor ramp | vh_mv, vl_mv, dv_mv, delay_high_ns, delay_low_ns, P5 headroom |
-| rs | R_S string at codes 0, 32, 64 and 127, -40 to 125 C | rs*_kohm, ratios, rs_ratio_drift_pct |
+| rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
 
 The trim and drift commands and the osc post script share `benches/oscmeas.py`. Their tests in `tests/` run them against a fake ngspice (`tests/cases/fake_ngspice.py`) with a clock of known frequency, and against missing, empty, garbled and failed simulator output.
