@@ -61,6 +61,15 @@ All figures come from the schematic (no block is drawn yet). They are from the `
 | last_pulse (own) | at least 95% | 99.87 to 99.95% | all five | met |
 | rs_ratio_drift (own) | at most 0.2% | 0.03 to 0.41% | all five | missed at fast, pending |
 
+Block benches, from `signoff sim signoff/quorx.toml BENCH` at the five corners (schematic):
+
+| Figure | Value |
+|---|---|
+| static window dV with the PTAT share (trig, slow ramp) | 93 mV at tt, 76 to 108 mV |
+| trigger delay, high and low trip (trig, real ramp) | 0.8 to 2.5 ns and 3.1 to 5.0 ns |
+| R_S (rs, 27 C) | 14.5 kOhm at tt, 13.2 to 15.9 kOhm |
+| last CLK pulse when EN falls (div) | 99.87 to 99.95% of nominal |
+
 The trimmed codes at 1.2 V and 27 C are 59 (tt), 46 (slow), 72 (fast), 53 (sf) and 63 (fs). The drift figures are the worst of 1.08, 1.2 and 1.32 V at -40, 27 and 125 C, with the code found at 27 C and 1.2 V.
 
 ## Use
@@ -92,16 +101,16 @@ The trim and drift commands and the osc post script share `benches/oscmeas.py`. 
 
 ## Run budgets
 
-Measured on the 8-core machine of CI, one ngspice thread a run, with CI's other runs in parallel:
+Measured in one `.ci/run` on a clean clone on the 8-core machine of CI, one ngspice thread a run, with every run of the sign-off in parallel, so each run is slower than it would be alone:
 
 | Run | Budget | Measured |
 |---|---|---|
-| osc, one corner | 40 s | 45 to 60 CPU-s |
-| trim, one corner | 4 CPU-min | about 7 CPU-min (11 us of transient) |
-| drift, one corner | 4 CPU-min | 6 to 9 CPU-min (17 runs) |
-| whole CI | 30 min on 8 cores, 100 CPU-min | not yet measured to the end |
+| osc, one corner | 40 s | 61 to 74 s |
+| trim, one corner | 4 CPU-min | 13 to 15 min (11 us of transient) |
+| drift, one corner | 4 CPU-min | 9 to 10 min (17 short runs) |
+| whole CI | 30 min on 8 cores, 100 CPU-min | 29 min wall, 158 CPU-min |
 
-trim and drift exceed their budgets, because one microsecond of the whole oscillator costs about 40 CPU-s.
+trim, drift and the whole CI exceed their CPU budgets, because one microsecond of the whole oscillator costs about 40 CPU-s and the simulator runs with trtol=1 (see `doc/notes/simulator-timestep.md`). A 2-core machine would need about 80 minutes.
 
 ## Notes
 

@@ -12,4 +12,4 @@ Fix, in steps, each measured on the core alone at tt:
 
 Larger source capacitors (0.6 pF and up) were tried and rejected: the source no longer settles in a half period and the period falls to 17 ns, set by the RC of the string rather than by the window.
 
-The low trip still takes about 3 ns at tt (trig bench, `delay_low_ns`), so the trigger delay remains an open term of the drift budget.
+The low trip still takes about 4 ns at tt (trig bench, `delay_low_ns`). Its growth with temperature is cancelled by the PTAT share of the window (drift-temperature.md), not removed.
