@@ -35,7 +35,7 @@ xn3off I3 RUNB VDD VSS sg13_lv_nmos w=0.5u l=0.13u   ; same for the third stage
 * the trigger's overshoot with temperature.
 xpa pa pb VDD VDD sg13_lv_pmos w=2u l=4u         ; mirror, long L against supply
 xpb pb pb VDD VDD sg13_lv_pmos w=2u l=4u         ; diode of the mirror
-xna1 pa pa VSS VSS sg13_lv_nmos w=10u l=1u       ; two units, weak inversion near 2 uA
+xna1 pa pa VSS VSS sg13_lv_nmos w=10u l=1u       ; two units, weak inversion near 1.4 uA
 xna2 pa pa VSS VSS sg13_lv_nmos w=10u l=1u       ; unit
 xnb1 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; eight units, ratio 4 to the diode
 xnb2 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
