@@ -51,7 +51,7 @@ All figures come from the schematic (no block is drawn yet). They are from the `
 | freq_deviation_2pct (stretch) | within 2% | as above | all five | missed at slow and fast |
 | freq_sigma | below 3% | 0.88% (30 fixed-seed samples) | tt | met |
 | trim_reach_low, trim_reach_high | below and above 16 MHz | 9.99 to 12.14 MHz and 24.2 to 28.4 MHz | all five | met |
-| trim_step | at most 2% | 1.22 to 1.55% | all five | met |
+| trim_step | at most 2% | 1.22 to 1.55%, monotonic | all five | met |
 | untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.06 to 16.85 MHz | all five | missed at slow, sf and fast |
 | full_swing | at least 90% | 100% | all five | met |
 | duty_cycle | 45 to 55% | 49.94 to 49.98% | all five | met |

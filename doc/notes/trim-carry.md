@@ -12,4 +12,4 @@ Fixes:
 2. All of P3 enters at N1's source. A fixed part of 120 LSB always goes there while charging, and each bit goes there or to a dump node, so the window follows 120 + code. Tap A is gone.
 3. The dump node PD is a diode near 0.15 V, close to N1's source, and the bit switches and cascodes are scaled with the bits.
 
-The core then fell by 0.8% from code 31 to 32 and by 0.6% from 63 to 64, and the trim sweep at tt is monotonic with a largest step of 1.33% (signoff sim trim, schematic).
+The core then fell by 0.8% from code 31 to 32 and by 0.6% from 63 to 64, and the trim sweeps of the CI run are monotonic at all five corners, with steps of 1.22 to 1.55% (schematic).
