@@ -4,10 +4,11 @@ quorx_div divide-by-two and enable testbench
 .param tfirst=10n
 .csparam half={vdd/2}
 .csparam period={tper}
-.csparam stop_high_at={tfirst+14*tper+1.5n}
-.csparam stop_low_at={tfirst+23*tper+15n}
+.csparam stop_high_at={tfirst+29*tper+1.5n}
+.csparam stop_low_at={tfirst+53*tper+15n}
 .csparam start_first={tfirst+2.5*tper}
-.csparam start_second={tfirst+16.5*tper}
+.csparam start_second={tfirst+31.5*tper}
+.csparam meas_from={tfirst+18.5*tper}
 .option num_threads=1
 
 * The default truncation tolerance moves the TRIG to CLK delays by about 25 ps.
@@ -18,8 +19,8 @@ vsupply vdd 0 {vdd}
 vsense vdd vdd_div 0
 
 * CORE TRIGGER
-* TRIG rises at tfirst + k*tper. EN is released after edge 2 so the flops are
-* cleared whatever the operating point left in them, and CLK then rises on even edges.
+* TRIG rises at tfirst + k*tper. EN rises after edge 2, and CLK first rises on edge 19, after
+* the sixteen-period start delay and the toggle flop. After the restart it first rises on edge 48.
 vtrig_source trig_source 0 pulse(0 {vdd} {tfirst-0.1n} 0.2n 0.2n {tper/2-0.2n} {tper})
 xtrig1_n trig_mid trig_source 0 0 sg13_lv_nmos w=0.74u l=0.13u
 xtrig1_p trig_mid trig_source vdd vdd sg13_lv_pmos w=1.12u l=0.13u
@@ -30,9 +31,9 @@ xtrig2_p trig trig_mid vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 * First stop 1.5 ns after the TRIG edge that raises CLK, second in the middle of a low phase.
 venable en_source 0 pwl(0 0
 + {tfirst+2.5*tper} 0 {tfirst+2.5*tper+0.2n} {vdd}
-+ {tfirst+14*tper+1.5n} {vdd} {tfirst+14*tper+1.7n} 0
-+ {tfirst+16.5*tper} 0 {tfirst+16.5*tper+0.2n} {vdd}
-+ {tfirst+23*tper+15n} {vdd} {tfirst+23*tper+15.2n} 0)
++ {tfirst+29*tper+1.5n} {vdd} {tfirst+29*tper+1.7n} 0
++ {tfirst+31.5*tper} 0 {tfirst+31.5*tper+0.2n} {vdd}
++ {tfirst+53*tper+15n} {vdd} {tfirst+53*tper+15.2n} 0)
 renable en_source en 1k
 
 * DIVIDER
@@ -41,12 +42,27 @@ xdiv vdd_div 0 trig en clk run runb quorx_div
 * LOADS
 xbuf clk_tree clk vdd 0 sg13g2_buf_8
 cclk clk 0 50f
-crun run 0 30f
+
+* RUN AND RUNB LOADS
+* The gates that RUN and RUNB drive in the other blocks, with their channels on the rail they switch to.
+xrun_ota_n 0 run 0 0 sg13_lv_nmos w=4u l=0.13u
+xrun_ota_p vdd run vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrun_mirror_n 0 run 0 0 sg13_lv_nmos w=1u l=0.13u
+xrun_mirror_p1 vdd run vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrun_mirror_p2 vdd run vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrun_trig_p vdd run vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xrunb_ota_p1 vdd runb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrunb_ota_p2 vdd runb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrunb_ota_n 0 runb 0 0 sg13_lv_nmos w=1u l=0.13u
+xrunb_tcap_n 0 runb 0 0 sg13_lv_nmos w=1u l=0.13u
+xrunb_trig_n 0 runb 0 0 sg13_lv_nmos w=2.5u l=0.13u
+xrunb_trig_p vdd runb vdd vdd sg13_lv_pmos w=0.5u l=40u
+crun run 0 20f
 crunb runb 0 30f
 
 .control
-tran 10p 850n 0 0.5n
-let tstop = 850n
+tran 10p 1.9u 0 0.5n
+let tstop = 1.9u
 
 * Intermediate measures are sent to /dev/null so that only the figures are printed.
 
@@ -64,14 +80,20 @@ let falls = mean(falling) * length(falling)
 let paired = falls - clk_high[0]
 
 * DELAY AND DUTY
-meas tran delay_rise trig v(trig) val=$&half rise=9 targ v(clk) val=$&half rise=3 td=50n > /dev/null
-meas tran delay_fall trig v(trig) val=$&half rise=10 targ v(clk) val=$&half fall=3 td=50n > /dev/null
-meas tran duty_start when v(clk)=$&half rise=2 td=50n > /dev/null
-meas tran duty_end when v(clk)=$&half rise=6 td=50n > /dev/null
+meas tran clk_up when v(clk)=$&half rise=1 td=$&meas_from > /dev/null
+let trig_from = clk_up - 5n
+meas tran trig_up when v(trig)=$&half rise=1 td=$&trig_from > /dev/null
+meas tran clk_down when v(clk)=$&half fall=1 td=$&clk_up > /dev/null
+let trig_from = clk_down - 5n
+meas tran trig_down when v(trig)=$&half rise=1 td=$&trig_from > /dev/null
+let delay_rise = clk_up - trig_up
+let delay_fall = clk_down - trig_down
+meas tran duty_start when v(clk)=$&half rise=1 td=$&meas_from > /dev/null
+meas tran duty_end when v(clk)=$&half rise=5 td=$&meas_from > /dev/null
 let duty_high = 0
-let index = 2
-while index le 5
-  meas tran duty_up when v(clk)=$&half rise=$&index td=50n > /dev/null
+let index = 1
+while index le 4
+  meas tran duty_up when v(clk)=$&half rise=$&index td=$&meas_from > /dev/null
   meas tran duty_down when v(clk)=$&half fall=1 td=$&duty_up > /dev/null
   let duty_high = duty_high + duty_down - duty_up
   let index = index + 1

@@ -8,6 +8,3 @@ xdut vdd 0 vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk quorx
 xclkbuf clkbuf clk vdd 0 sg13g2_buf_8
 cwire clk 0 50f
 
-* POWER-UP STATE
-* The flops start cleared, as the chip's power-on reset leaves EN low, so the operating point is not metastable.
-.ic v(xdut.xdiv.sync_master)={vdd} v(xdut.xdiv.en_s)=0 v(xdut.xdiv.toggle_master)=0 v(xdut.xdiv.toggle_slave)={vdd}

@@ -19,19 +19,20 @@ rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 0
 rtrim0 trim0_drive trim0 1k
 
-.save v(clk) v(xdut.vbp) v(xdut.vr) i(vsupply)
+.save v(clk) v(xdut.vbp) v(xdut.vr) v(xdut.xtrig.pr) i(vsupply)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 300p 1.2u 0 300p
+tran 300p 1.4u 0 300p
 wrdata clk.txt v(clk)
+wrdata ptat.txt v(xdut.xtrig.pr)
 
 * SUPPLY CURRENT AND CONVERTER
-* The window holds 8 CLK periods, so the average takes whole cycles.
-meas tran idd_avg avg i(vsupply) from=0.7u to=1.2u
+* The window holds 8 CLK periods at 16 MHz, so the average takes whole cycles.
+meas tran idd_avg avg i(vsupply) from=0.9u to=1.4u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
-meas tran vbp_pp pp v(xdut.vbp) from=0.7u to=1.2u
+meas tran vbp_pp pp v(xdut.vbp) from=0.9u to=1.4u
 let vbp_ripple_mv = vbp_pp*1e3
 echo "vbp_ripple_mv = $&vbp_ripple_mv"
 meas tran vr_half when v(xdut.vr)=0.2 rise=1

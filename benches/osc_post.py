@@ -1,5 +1,6 @@
 """Clock figures of the osc bench, from the CLK waveform that its deck wrote."""
 
+import bisect
 import os
 import sys
 from pathlib import Path
@@ -8,17 +9,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from oscmeas import MeasureError, crossings, duty_pct, falling_edges, frequency_mhz, print_figures, read_wrdata, rising_edges
 
 EN_RISE = 100e-9
-STOP = 1.2e-6
-WINDOW = (0.7e-6, STOP)
+STOP = 1.4e-6
+WINDOW = (0.9e-6, STOP)
+SETTLED_PCT = 0.5
 
 
-def startup_us(times, values, vdd):
+def startup_us(times, values, vdd, enable=EN_RISE):
     """First CLK rising edge that reaches 90% of VDD, from EN."""
     full = crossings(times, values, 0.9 * vdd, 0.8 * vdd)
-    full = [time for time in full if time > EN_RISE]
+    full = [time for time in full if time > enable]
     if not full:
         raise MeasureError("CLK never rose to 90% of VDD")
-    return (full[0] - EN_RISE) * 1e6
+    return (full[0] - enable) * 1e6
 
 
 def swing_pct(times, values, vdd, edges, falls):
@@ -37,16 +39,58 @@ def swing_pct(times, values, vdd, edges, falls):
     return worst
 
 
+def first_periods(rises, full_swing, settled, enable=EN_RISE):
+    """Shortest CLK period from the first full-swing rising edge on, in % of the settled period,
+    and the time from EN after which every period is within SETTLED_PCT of the settled one."""
+    first = bisect.bisect_right(rises, full_swing) - 1
+    edges = rises[max(first, 0):]
+    if first < 0 or len(edges) < 3:
+        raise MeasureError(f"{len(edges)} CLK rising edges from the first full-swing edge, 3 needed")
+    periods = list(zip(edges, edges[1:]))
+    shortest = min(end - begin for begin, end in periods)
+    settle = edges[0]
+    for begin, end in periods:
+        if abs((end - begin) / settled - 1) * 100 > SETTLED_PCT:
+            settle = end
+    if settle == edges[-1]:
+        raise MeasureError("the last CLK period is not within "
+                           f"{SETTLED_PCT}% of the settled one, so the clock has not settled in the run")
+    return 100 * shortest / settled, (settle - enable) * 1e6
+
+
+def half_rise_us(times, values, window, enable=EN_RISE):
+    """Time from EN at which a signal first reaches half its mean over the window."""
+    inside = [value for time, value in zip(times, values) if window[0] <= time <= window[1]]
+    if not inside:
+        raise MeasureError("no samples in the settled window")
+    final = sum(inside) / len(inside)
+    if final <= 0:
+        raise MeasureError(f"the settled level is {final:.4g}, not positive")
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if times[index] > enable and after >= final / 2:
+            crossing = times[index]
+            if before < final / 2:
+                crossing -= (after - final / 2) / (after - before) * (times[index] - times[index - 1])
+            return (max(crossing, enable) - enable) * 1e6
+    raise MeasureError("the signal never reached half its settled level")
+
+
 def clock_figures(times, values, vdd):
     rises, falls = rising_edges(times, values, vdd), falling_edges(times, values, vdd)
     edges = [time for time in rises if WINDOW[0] <= time <= WINDOW[1]]
     if len(edges) < 5:
         raise MeasureError(f"{len(edges)} CLK rising edges between {WINDOW[0] * 1e6} and {WINDOW[1] * 1e6} us, 5 needed")
+    settled = (edges[-1] - edges[0]) / (len(edges) - 1)
+    start = startup_us(times, values, vdd)
+    first_period_pct, settle_us = first_periods(rises, EN_RISE + start * 1e-6, settled)
     return {
         "freq_mhz": frequency_mhz(edges),
         "duty_pct": duty_pct(edges, falls),
         "swing_pct": swing_pct(times, values, vdd, edges, falls),
-        "startup_us": startup_us(times, values, vdd),
+        "startup_us": start,
+        "first_period_pct": first_period_pct,
+        "settle_us": settle_us,
     }
 
 
@@ -55,7 +99,10 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         times, values = read_wrdata(folder / "clk.txt", STOP)
-        print_figures(clock_figures(times, values, vdd))
+        figures = clock_figures(times, values, vdd)
+        ptat_times, ptat_values = read_wrdata(folder / "ptat.txt", STOP, "xdut.xtrig.pr")
+        figures["selfbias_start_us"] = half_rise_us(ptat_times, ptat_values, WINDOW)
+        print_figures(figures)
     except (KeyError, ValueError) as error:
         print(f"osc_post: bad environment: {error}", file=sys.stderr)
         return 1

@@ -49,11 +49,8 @@ def figures(frequencies):
     }
 
 
-def main(arguments=None):
-    settings = options(arguments)
-    corner = oscmeas.corner_from_environment()
-
-    # SWEEP
+def sweep(corner, settings):
+    """CLK frequency at every code, from one transient."""
     start = EN_RISE + settings.startup_us * 1e-6
     changes, windows = schedule(settings.settle, settings.measure, settings.margin, start)
     stop = windows[-1][1]
@@ -67,6 +64,13 @@ def main(arguments=None):
     for code, (begin, end) in zip(CODES, windows):
         edges = oscmeas.window_edges(rises, begin, end, settings.settle, settings.measure, f"code {code}")
         frequencies.append(oscmeas.frequency_mhz(edges) / 2)
+    return frequencies
+
+
+def main(arguments=None):
+    settings = options(arguments)
+    corner = oscmeas.corner_from_environment()
+    frequencies = sweep(corner, settings)
 
     with open(corner.folder / "trim.csv", "w") as table:
         table.write("code,freq_mhz\n")

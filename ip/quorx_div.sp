@@ -13,12 +13,65 @@ cphase_p phase_p VSS 2f $ estimated wire load
 xen_n en_b EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ light load on EN
 xen_p en_b EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ light load on EN
 
+* START DELAY
+* CLK is held for the first sixteen core periods after RUN, while the converter corrects the bank
+* current from its parked bias. RUN is shifted through fifteen stages on TRIG, cleared while RUN is
+* low, and the synchroniser after them is the sixteenth. A short first TRIG pulse can advance it by
+* one stage at most.
+* Once the delay has passed, its clock stops with the masters open and the slaves kept, so the
+* fifteen stages no longer load TRIG's phases (about 2.5 uA at 32 MHz).
+xdclk_n1 delay_p phase_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of phase_n and the delay output
+xdclk_n2 delay_p counted VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parallel device
+xdclk_p1 dclk_mid phase_n VDD VDD sg13_lv_pmos w=0.84u l=0.13u $ series device, drives 30 pass gates
+xdclk_p2 delay_p counted dclk_mid VDD sg13_lv_pmos w=0.84u l=0.13u $ series device
+xdclk_in delay_n delay_p VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ complement, drives 30 pass gates
+xdclk_ip delay_n delay_p VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ complement
+xdelay1 VDD VSS delay_n delay_p RUN RUNB RUN delay1 quorx_div_stage
+xdelay2 VDD VSS delay_n delay_p RUN RUNB delay1 delay2 quorx_div_stage
+xdelay3 VDD VSS delay_n delay_p RUN RUNB delay2 delay3 quorx_div_stage
+xdelay4 VDD VSS delay_n delay_p RUN RUNB delay3 delay4 quorx_div_stage
+xdelay5 VDD VSS delay_n delay_p RUN RUNB delay4 delay5 quorx_div_stage
+xdelay6 VDD VSS delay_n delay_p RUN RUNB delay5 delay6 quorx_div_stage
+xdelay7 VDD VSS delay_n delay_p RUN RUNB delay6 delay7 quorx_div_stage
+xdelay8 VDD VSS delay_n delay_p RUN RUNB delay7 delay8 quorx_div_stage
+xdelay9 VDD VSS delay_n delay_p RUN RUNB delay8 delay9 quorx_div_stage
+xdelay10 VDD VSS delay_n delay_p RUN RUNB delay9 delay10 quorx_div_stage
+xdelay11 VDD VSS delay_n delay_p RUN RUNB delay10 delay11 quorx_div_stage
+xdelay12 VDD VSS delay_n delay_p RUN RUNB delay11 delay12 quorx_div_stage
+xdelay13 VDD VSS delay_n delay_p RUN RUNB delay12 delay13 quorx_div_stage
+xdelay14 VDD VSS delay_n delay_p RUN RUNB delay13 delay14 quorx_div_stage
+xdelay15 VDD VSS delay_n delay_p RUN RUNB delay14 counted quorx_div_stage
+
+* START REQUEST
+* The synchroniser samples EN only once the delay has passed.
+xreq_en_n req_mid EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ NAND of EN and the count, light load on EN
+xreq_count_n req_b counted req_mid VSS sg13_lv_nmos w=0.42u l=0.13u $ series device
+xreq_en_p req_b EN VDD VDD sg13_lv_pmos w=0.42u l=0.13u $ parallel device
+xreq_count_p req_b counted VDD VDD sg13_lv_pmos w=0.42u l=0.13u $ parallel device
+
+* LONG-STOP CLEAR
+* HOLD follows EN up within a few ns and down through a long NMOS in about 0.4 us, so CLR is
+* asserted only once EN has been low far longer than a stop takes (at most 1.5 CLK periods). By
+* then the flops are cleared already and the core is still, so CLR never races a TRIG edge. At
+* power-up with EN low, HOLD starts at ground and CLR holds the flops cleared from the start.
+xhold_p hold en_b VDD VDD sg13_lv_pmos w=1u l=0.13u    $ recharges the hold node in a few ns
+xhold_n hold en_b VSS VSS sg13_lv_nmos w=0.15u l=40u   $ about 0.4 uA, sets the clear delay
+xhold_c hold VSS cap_cmim w=14u l=14u                  $ 0.3 pF, holds ground while VDD ramps
+xclr_n clr hold VSS VSS sg13_lv_nmos w=0.42u l=0.13u   $ light load on HOLD
+xclr_p clr hold VDD VDD sg13_lv_pmos w=0.64u l=0.13u   $ light load on HOLD
+xclrb_n clr_b clr VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ drives two clear gates
+xclrb_p clr_b clr VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ drives two clear gates
+xclr_sync_master sync_master clr_b VDD VDD sg13_lv_pmos w=1u l=0.13u $ overrides a 0.3u keeper
+xclr_sync_slave en_s clr VSS VSS sg13_lv_nmos w=1u l=0.13u             $ overrides a 0.3u keeper
+xclr_toggle_master toggle_master clr VSS VSS sg13_lv_nmos w=1u l=0.13u $ overrides a 0.3u keeper
+xclr_toggle_slave toggle_slave clr_b VDD VDD sg13_lv_pmos w=1u l=0.13u $ overrides a 0.3u keeper, CLK low
+
 * ENABLE SYNCHRONISER
 * EN is sampled by a full flop rather than a latch so that the toggle flop only sees
 * EN_S change just after a TRIG edge and cannot go metastable into the clock tree.
 * A stop that arrives during a low phase therefore lets one more full CLK period out.
-xsync_in_n en_b phase_n sync_master VSS sg13_lv_nmos w=0.42u l=0.13u $ equal n and p, passes both levels
-xsync_in_p en_b phase_p sync_master VDD sg13_lv_pmos w=0.42u l=0.13u $ equal n and p, passes both levels
+xsync_in_n req_b phase_n sync_master VSS sg13_lv_nmos w=0.42u l=0.13u $ equal n and p, passes both levels
+xsync_in_p req_b phase_p sync_master VDD sg13_lv_pmos w=0.42u l=0.13u $ equal n and p, passes both levels
 xsync_master_n sync_master_b sync_master VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ drives slave pass gate
 xsync_master_p sync_master_b sync_master VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ drives slave pass gate
 xsync_master_keep_nc sync_master phase_p sync_master_keep_n VSS sg13_lv_nmos w=0.3u l=0.13u $ keeper, no contention
@@ -83,3 +136,20 @@ xrunb_n RUNB RUN VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ 30 fF, edge not critical
 xrunb_p RUNB RUN VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ 30 fF, edge not critical
 
 .ends
+
+* START DELAY STAGE
+* The master is dynamic and refreshed every core period. The slave keeps its level while TRIG is still.
+.subckt quorx_div_stage VDD VSS PHASE_N PHASE_P RUN RUNB D Q
+xin_n D PHASE_N m VSS sg13_lv_nmos w=0.3u l=0.13u $ master pass gate, open while TRIG is low
+xin_p D PHASE_P m VDD sg13_lv_pmos w=0.3u l=0.13u $ master pass gate
+xm_n mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master inverter
+xm_p mb m VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ master inverter
+xout_n mb PHASE_P s VSS sg13_lv_nmos w=0.3u l=0.13u $ slave pass gate, open while TRIG is high
+xout_p mb PHASE_N s VDD sg13_lv_pmos w=0.3u l=0.13u $ slave pass gate
+xs_n Q s VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ slave inverter
+xs_p Q s VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ slave inverter
+xk_n s Q VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak keeper, overridden by the pass gate
+xk_p s Q VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak keeper
+xclr_m m RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master cleared low
+xclr_s s RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ slave cleared high, Q low
+.ends quorx_div_stage

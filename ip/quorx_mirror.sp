@@ -4,8 +4,8 @@
 * MASTER INTO VR
 xpm1 mm1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit of 4 uA, long L for matching and rout
 xpm2 mm2 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
-xcm1 VR VBC mm1 VDD sg13_lv_pmos w=8u l=0.5u   ; cascode, low V_SG for headroom at VR = 0.4 V
-xcm2 VR VBC mm2 VDD sg13_lv_pmos w=8u l=0.5u   ; cascode
+xcm1 VR VBM mm1 VDD sg13_lv_pmos w=8u l=0.5u   ; cascode, low V_SG for headroom at VR = 0.4 V
+xcm2 VR VBM mm2 VDD sg13_lv_pmos w=8u l=0.5u   ; cascode
 
 * CHARGE SOURCE, p = 2
 xpc1 mc1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
@@ -28,6 +28,8 @@ xph1 mh1 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
 xch1 I2 VBC mh1 VDD sg13_lv_pmos w=2u l=0.5u   ; narrow cascode, small drain on the fast node
 xph2 mh2 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; unit
 xch2 I3 VBC mh2 VDD sg13_lv_pmos w=2u l=0.5u   ; narrow cascode
+xph3 mh3 VBP VDD VDD sg13_lv_pmos w=8u l=2u    ; second unit, I3 rises twice as fast to the phase inverter
+xch3 I3 VBC mh3 VDD sg13_lv_pmos w=2u l=0.5u   ; narrow cascode
 
 * FLOOR REPLICA CURRENT
 xpf1 mf1 VBP VDD VDD sg13_lv_pmos w=2u l=2u    ; quarter unit, 1 uA
@@ -67,9 +69,21 @@ xnd1 ng1 ng1 VSS VSS sg13_lv_nmos w=2u l=4u    ; diode, long L
 xns1 VBC ng1 VSS VSS sg13_lv_nmos w=2u l=4u    ; pulls 2 uA out of the VBC diode
 xpd1 VBC VBC VDD VDD sg13_lv_pmos w=1u l=3u    ; narrow diode, unit V_SD near 0.25 V
 xpr1 VBC RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the cascodes off while RUN is low
-xcd1 VBC VDD cap_cmim w=18u l=18u              ; 0.5 pF holds VBC against the steering kicks
+xcd1 VBC VDD cap_cmim w=18u l=18u              ; 0.5 pF holds VBC against the steering kicks, and slows its fall at start
 
-* ESTIMATED WIRE LOAD
-cw1 VBC VSS 20f
-cw2 VBP VSS 30f
+* MASTER CASCODE BIAS
+* The master's cascodes take their own copy of VBC on a small node, so the master conducts within
+* tens of nanoseconds of RUN and the converter regulates VR from the start. The other cascodes
+* follow VBC on its 0.5 pF, and the amplifier holds VBP against their turn-on instead of winding up.
+xnsm VBM ng1 VSS VSS sg13_lv_nmos w=2u l=4u    ; 2 uA, same as the VBC sink
+xpdm VBM VBM VDD VDD sg13_lv_pmos w=1u l=3u    ; same diode as VBC, so the master sees the copies' V_DS
+xprm VBM RUN VDD VDD sg13_lv_pmos w=1u l=0.13u ; holds the master's cascodes off while RUN is low
+
+* DUMMIES
+* The unit row and the P3 array each end in a dummy tied to VDD, so every active device has a
+* device beside it. LVS drops them as shorted devices.
+xdm1 VDD VDD VDD VDD sg13_lv_pmos w=8u l=2u    ; dummy unit, left end of the unit row
+xdm2 VDD VDD VDD VDD sg13_lv_pmos w=8u l=2u    ; dummy unit, right end
+xdk1 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=4u  ; dummy finger, first end of the P3 array
+xdk2 VDD VDD VDD VDD sg13_lv_pmos w=0.5u l=4u  ; dummy finger, second end
 .ends quorx_mirror

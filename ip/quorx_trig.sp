@@ -49,7 +49,7 @@ xrp pr VSS VSS rppd w=0.5u l=68u b=0           ; 35 kOhm, 1.4 uA at 27 C
 xnx1 px pa VSS VSS sg13_lv_nmos w=10u l=1u       ; output, two units as the diode
 xnx2 px pa VSS VSS sg13_lv_nmos w=10u l=1u       ; unit
 xsx1 px PHIB S VSS sg13_lv_nmos w=1u l=0.13u     ; from N1's source while charging
-xsx2 px PHI VDD VSS sg13_lv_nmos w=1u l=0.13u    ; dump while discharging
+xsx2 px PHI pd VSS sg13_lv_nmos w=1u l=0.13u     ; dump into the P3 dump diode, near V(S)
 
 * PTAT START-UP AND STOP
 * With the loop at zero current, Y rises and the start device pulls the mirror on. Once the
@@ -61,10 +61,11 @@ xst pb py VSS VSS sg13_lv_nmos w=0.5u l=0.5u     ; start device
 xoffp pb RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; mirror off while stopped
 xoffn pa RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; diode off while stopped
 xoffy py RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; start off while stopped
+xoffr pr RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; takes the eight units' leakage at 125 C while stopped, so R_P carries none
 
 * PHASES
-xi0n phi_n I3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; light load on I3
-xi0p phi_n I3 VDD VDD sg13_lv_pmos w=1u l=0.13u      ; light load on I3
+xi0n phi_n I3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; minimum load on I3, whose rise time to VDD/2 follows VDD
+xi0p phi_n I3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; minimum load on I3
 xi1n phib_n phi_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; buffer
 xi1p phib_n phi_n VDD VDD sg13_lv_pmos w=1u l=0.13u    ; buffer
 xi2n PHI phib_n VSS VSS sg13_lv_nmos w=1u l=0.13u    ; drives the switch gates
@@ -132,7 +133,9 @@ xtn0 trimb0 TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; complement, light load
 xtp0 trimb0 TRIM0 VDD VDD sg13_lv_pmos w=1u l=0.13u     ; complement
 
 * R_S TAP STRING
-* Equal units from ground up to N1's source.
+* Equal units from ground up to N1's source. A shorted dummy unit at each end of the row gives
+* the end units the same neighbours as the inner ones.
+xrd0 VSS VSS VSS rppd w=2u l=3.9u b=0   ; dummy below unit 1, both heads on VSS
 xru01 r1 VSS VSS rppd w=2u l=3.9u b=0   ; unit near 0.55 kOhm, 27 make R_S
 xru02 r2 r1 VSS rppd w=2u l=3.9u b=0   ; unit
 xru03 r3 r2 VSS rppd w=2u l=3.9u b=0   ; unit
@@ -160,12 +163,5 @@ xru24 r24 r23 VSS rppd w=2u l=3.9u b=0   ; unit
 xru25 r25 r24 VSS rppd w=2u l=3.9u b=0   ; unit
 xru26 r26 r25 VSS rppd w=2u l=3.9u b=0   ; unit
 xru27 S r26 VSS rppd w=2u l=3.9u b=0   ; unit
-
-* ESTIMATED WIRE LOAD
-cw1 IB VSS 5f
-cw2 I2 VSS 3f
-cw3 I3 VSS 3f
-cw4 S VSS 10f
-cw6 pa VSS 5f
-cw7 pb VSS 5f
+xrd28 VSS VSS VSS rppd w=2u l=3.9u b=0  ; dummy beyond unit 27, both heads on VSS
 .ends quorx_trig

@@ -1,0 +1,41 @@
+"""Scratch copies of signoff/quorx.toml with extra corners or benches, for runs outside CI."""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff/quorx.toml"
+CELLS = '["quorx_ota", "quorx_vi", "quorx_mirror", "quorx_tcap", "quorx_trig", "quorx_div"]'
+
+
+def corner_lines(name, process, temp, vdd, passives=None):
+    lines = ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+    if passives:
+        lines += [f'res = "{passives}"', f'cap = "{passives}"', f'hbt = "{passives}"']
+    return lines + ["params = {vref = 0.4}"]
+
+
+def command_bench_lines(name):
+    return ["", "[[bench]]", f'name = "{name}"', f'command = "python3 benches/{name}.py"', f"cell = {CELLS}",
+            "minutes = 180"]
+
+
+def write(path, corners=(), benches=()):
+    lines = CONFIG.read_text().splitlines()
+    for corner in corners:
+        lines += corner_lines(*corner)
+    for bench in benches:
+        lines += command_bench_lines(bench)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("path", type=Path)
+    parser.add_argument("--bench", action="append", default=[], help="a command bench benches/NAME.py")
+    settings = parser.parse_args()
+    write(settings.path, benches=settings.bench)
+    sys.exit(0)

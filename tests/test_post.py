@@ -1,0 +1,184 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from oscmeas import MeasureError
+import osc_post
+import powerup_post
+
+PERIOD = 62.5e-9
+
+
+def clock_edges(first, periods):
+    edges = [first]
+    for period in periods:
+        edges.append(edges[-1] + period)
+    return edges
+
+
+# FIRST PERIODS
+@pytest.mark.parametrize("early", [[0.96 * PERIOD, 1.01 * PERIOD], [1.01 * PERIOD, 0.96 * PERIOD]])
+def test_shortest_period_and_settling_in_both_orders(early):
+    edges = clock_edges(0.3e-6, early + [1.003 * PERIOD] + [PERIOD] * 8)
+    share, settle = osc_post.first_periods(edges, 0.3e-6, PERIOD)
+
+    assert share == pytest.approx(96.0)
+    assert settle == pytest.approx((edges[2] - osc_post.EN_RISE) * 1e6)
+
+
+def test_half_length_period_reads_half():
+    edges = clock_edges(0.3e-6, [PERIOD / 2] + [PERIOD] * 6)
+    share, settle = osc_post.first_periods(edges, 0.3e-6, PERIOD)
+
+    assert share == pytest.approx(50.0)
+    assert settle == pytest.approx((edges[1] - osc_post.EN_RISE) * 1e6)
+
+
+def test_periods_count_from_the_full_swing_edge():
+    edges = clock_edges(0.2e-6, [0.5 * PERIOD] + [PERIOD] * 6)
+    share, _ = osc_post.first_periods(edges, edges[1] + 0.1e-9, PERIOD)
+
+    assert share == pytest.approx(100.0)
+
+
+def test_settled_clock_settles_at_its_first_edge():
+    edges = clock_edges(0.4e-6, [PERIOD] * 6)
+    assert osc_post.first_periods(edges, 0.4e-6, PERIOD, enable=0.1e-6)[1] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("edges, message", [
+    ([0.3e-6, 0.36e-6], "3 needed"),
+    (clock_edges(0.3e-6, [PERIOD] * 4 + [1.02 * PERIOD]), "has not settled"),
+])
+def test_first_periods_refuse_short_or_unsettled_runs(edges, message):
+    with pytest.raises(MeasureError, match=message):
+        osc_post.first_periods(edges, 0.3e-6, PERIOD)
+
+
+def test_first_periods_need_an_edge_before_full_swing():
+    with pytest.raises(MeasureError, match="3 needed"):
+        osc_post.first_periods(clock_edges(0.3e-6, [PERIOD] * 4), 0.2e-6, PERIOD)
+
+
+# SELF-BIAS START
+def test_half_rise_of_an_exponential():
+    tau = 80e-9
+    times = [index * 1e-9 for index in range(1300)]
+    values = [0.0 if time < osc_post.EN_RISE else 0.05 * (1 - math.exp(-(time - osc_post.EN_RISE) / tau)) for time in times]
+
+    assert osc_post.half_rise_us(times, values, (0.9e-6, 1.2e-6)) == pytest.approx(tau * math.log(2) * 1e6, abs=2e-3)
+
+
+def test_half_rise_ignores_what_comes_before_enable():
+    times = [index * 1e-9 for index in range(1000)]
+    values = [0.04 if time < 50e-9 else (0.0 if time < 300e-9 else 0.05) for time in times]
+
+    assert osc_post.half_rise_us(times, values, (0.5e-6, 0.9e-6)) == pytest.approx(0.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("values, message", [
+    ([0.0] * 100, "not positive"),
+    ([-0.01] * 100, "not positive"),
+])
+def test_half_rise_refuses_a_dead_block(values, message):
+    times = [index * 10e-9 for index in range(100)]
+    with pytest.raises(MeasureError, match=message):
+        osc_post.half_rise_us(times, values, (0.5e-6, 0.9e-6))
+
+
+def test_half_rise_needs_samples_in_the_window():
+    with pytest.raises(MeasureError, match="no samples"):
+        osc_post.half_rise_us([0.0, 1e-7], [0.0, 0.05], (0.5e-6, 0.9e-6))
+
+
+# EDGES WHILE STOPPED
+def ramp_clock(pulses, vdd=1.2, start_high=False):
+    """CLK samples every ns up to EN, high during each (begin, end) pulse, or from the start."""
+    times = [index * 1e-9 for index in range(3100)]
+    values = []
+    for time in times:
+        high = start_high or any(begin <= time < end for begin, end in pulses)
+        values.append(powerup_post.supply(time, vdd) if high else 0.0)
+    return times, values
+
+
+@pytest.mark.parametrize("pulses, start_high, count", [
+    ([], False, 0),
+    ([(1.0e-6, 1.398e-6)], False, 1),
+    ([(1.0e-6, 1.2e-6), (2.2e-6, 2.3e-6)], False, 2),
+    ([], True, 1),
+    ([(0.1e-6, 0.2e-6)], False, 0),
+])
+def test_edges_while_stopped(pulses, start_high, count):
+    times, values = ramp_clock(pulses, start_high=start_high)
+    assert powerup_post.edges_while_stopped(times, values, 1.2) == count
+
+
+def test_highest_stopped_level():
+    times, values = ramp_clock([])
+    values = [0.3 * powerup_post.supply(time, 1.2) if 1.5e-6 < time < 1.6e-6 else value for time, value in zip(times, values)]
+    assert powerup_post.highest_stopped_pct(times, values, 1.2) == pytest.approx(30.0)
+    assert powerup_post.edges_while_stopped(times, values, 1.2) == 0
+
+
+def test_highest_stopped_level_needs_samples():
+    with pytest.raises(MeasureError, match="no CLK samples"):
+        powerup_post.highest_stopped_pct([0.0, 1e-7], [0.0, 0.0], 1.2)
+
+
+# SCRIPTS
+def run_post(script, folder):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"}
+    return subprocess.run([sys.executable, f"benches/{script}.py"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def write_clock(path, stop, start, period, vdd=1.2):
+    lines = [" time v(clk)"]
+    time = 0.0
+    while time <= stop + 1e-12:
+        phase = (time - start) % period
+        high = time >= start and phase < period / 2
+        lines.append(f" {time:.6e} {vdd if high else 0.0:.6e}")
+        time += 0.25e-9
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_osc_post_needs_the_ptat_waveform(tmp_path):
+    write_clock(tmp_path / "clk.txt", osc_post.STOP, 0.3e-6, PERIOD)
+    done = run_post("osc_post", tmp_path)
+    assert done.returncode == 1 and "ptat.txt" in done.stderr
+
+
+def test_osc_post_reads_a_known_clock(tmp_path):
+    write_clock(tmp_path / "clk.txt", osc_post.STOP, 0.3e-6, PERIOD)
+    (tmp_path / "ptat.txt").write_text(f" time v(xdut.xtrig.pr)\n 0 0\n 1e-7 0\n 2e-7 0.05\n {osc_post.STOP} 0.05\n")
+    done = run_post("osc_post", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["freq_mhz"]) == pytest.approx(16.0, rel=1e-3)
+    assert float(figures["first_period_pct"]) == pytest.approx(100.0, abs=0.1)
+    assert float(figures["selfbias_start_us"]) == pytest.approx(0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("text", [None, "", " time v(clk)\n 0 0\n 1e-6 junk\n"])
+def test_powerup_post_fails_on_missing_or_garbled_clock(tmp_path, text):
+    if text is not None:
+        (tmp_path / "clk.txt").write_text(text)
+    done = run_post("powerup_post", tmp_path)
+    assert done.returncode == 1 and "powerup_post:" in done.stderr
+
+
+def test_powerup_post_reads_a_clean_start(tmp_path):
+    write_clock(tmp_path / "clk.txt", powerup_post.STOP, 3.2e-6, PERIOD)
+    done = run_post("powerup_post", tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert figures["clk_edges_en_low"] == "0"
+    assert float(figures["powerup_startup_us"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figures["powerup_first_period_pct"]) == pytest.approx(100.0, abs=0.1)
