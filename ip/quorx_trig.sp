@@ -45,7 +45,7 @@ xnb5 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
 xnb6 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
 xnb7 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
 xnb8 pb pa pr VSS sg13_lv_nmos w=10u l=1u        ; unit
-xrp pr VSS VSS rppd w=0.5u l=68u b=0           ; 35 kOhm, 1.4 uA at 27 C
+xrp pr VSS VSS rppd w=0.5u l=91u b=0           ; 47 kOhm, 1.05 uA at 27 C, set by the drift of the drawn core
 xnx1 px pa VSS VSS sg13_lv_nmos w=10u l=1u       ; output, two units as the diode
 xnx2 px pa VSS VSS sg13_lv_nmos w=10u l=1u       ; unit
 xsx1 px PHIB S VSS sg13_lv_nmos w=1u l=0.13u     ; from N1's source while charging

@@ -400,7 +400,7 @@ top_row = row
 row_column[top_row] = "G"
 y = channel(top_row, "down", max(tops.values()) + 0.5, 2)
 yb = y + 1.0
-metal, _, _ = pcell("rppd", string_left + 68.5, yb, rotation=90, w="0.5u", l="68u", b="0")
+metal, _, _ = pcell("rppd", string_left + 91.5, yb, rotation=90, w="0.5u", l="91u", b="0")
 for head, net in zip(sorted(metal, key=lambda b: b.left)[:2], ("VSS", "pr")):
     terminal(net, head.center().x, head.center().y, "down", top_row)
 

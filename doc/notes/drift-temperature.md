@@ -13,3 +13,5 @@ Attempts, each on the core with an ideal bias, codes 0, 64 and 127 and -40, 27 a
 Fix: attempt 4 as a circuit. A weak-inversion beta multiplier in quorx_trig (ratio 4, rppd R_P) sinks n Vt ln 4 / R_P out of N1's source while the capacitor charges and dumps it from VDD while it discharges. The window therefore shrinks in proportion to absolute temperature and cancels the growth of the overshoot. It has its own start-up (a weak pull-up on Y and a start device on the mirror gate) and stops with RUN. With 23 kOhm (2.2 uA) the drift command read 1.97% at tt, 2.23% at slow and 3.03% at fast. After P3 was moved to a single injection point the share overcompensated (tt +1.4% at 125 C and -2.2% at -40 C, fast +4.3% and -3.7%), so R_P is now 35 kOhm (about 1.4 uA), set between the tt, slow and fast tilts.
 
 The supply sensitivity at 27 C (about -1.6% per 0.12 V) is not addressed by this share.
+
+On the drawn core the share overcompensated again at cold. The first clean-clone CI run with the trigger, the capacitor and the mirror extracted read 4.37% at sf (at -40 C and 1.08 V, with -2.1% at -40 C and 1.2 V and +0.4% at 125 C and 1.2 V), 3.78% at tt and 3.02% at fast, because the trigger's overshoot had shrunk with the faster third stage. R_P is now 47 kOhm (about 1.05 uA).
