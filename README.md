@@ -61,7 +61,38 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-@@RESULTS@@
+The figures below come from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core), except where a row says otherwise. They were taken before R_P of the PTAT share went from 35 to 47 kOhm, which the drift runs below asked for, so every row on the drawn core is to be read again in the next clean-clone run. The clean-clone run of `.ci/run` on the final commit had not finished when these notes were written, and its tables are left in `build/signoff/quorx/`.
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| oscillates_tt | 14.4 to 17.6 MHz | 16.69 MHz at code 64 | tt | met (drawn core, R_P 35 kOhm) |
+| freq_deviation | within 4% | 3.78% tt, 3.02% fast, 4.37% sf | tt, fast, sf | missed at sf (first clean-clone run, drawn core, R_P 35 kOhm); slow and fs not finished |
+| freq_deviation_2pct (stretch) | within 2% | as above | | missed |
+| freq_trimmed, trim rows | | not read on the drawn core | | the code searches of drift show a 3.4% step from code 63 to 64 at tt (doc/notes/small-bit-steering.md) |
+| full_swing | at least 90% | 100% | all five | met (drawn core) |
+| duty_cycle | 45 to 55% | 49.89 to 50.00% | all five | met (drawn core) |
+| startup | at most 2 us | 0.48 to 0.82 us | all five | met (drawn core) |
+| first_period (own) | at least 96% | 98.3% fast, 99.7 to 99.96% elsewhere | all five | met (drawn core) |
+| settle (own) | at most 1 us | 0.61 to 0.82 us | all five | met (drawn core) |
+| selfbias_startup | at most 1 us | 0.004 to 0.109 us | all five | met (drawn core) |
+| supply_current | below 80 uA | 77.8 uA | tt | met, 2.7% margin (drawn core) |
+| converter_pm | at least 55 deg | 67.4 to 83.8 deg | all five | met (schematic, run before the mirror was drawn) |
+| clk_quiet_en_low (own) | 0 edges | 0 | tt, slow, fast, sf, fs | met (powerup bench, schematic trigger at slow, sf and fs, drawn core at tt and fast) |
+| powerup_startup (own) | at most 2 us | 0.46 to 0.60 us | tt, slow, fast | met (drawn core at tt and fast, schematic trigger at slow) |
+| en_low_current (own) | at most 10 uA | 0.76 uA slow, 1.3 uA tt, 7.9 uA fast | all five | met (drawn core at tt and fast) |
+| last_pulse (own) | at least 95% | 99.94% | tt | met (div bench, schematic) |
+| rs_ratio_drift (own) | at most 0.2% | 2.18% | tt | missed, pending |
+
+Block figures on the drawn core, from the same kind of runs:
+
+| Figure | Value |
+|---|---|
+| static window dV (trig, slow ramp, tt) | 103.3 mV at 1.2 V, 104.1 and 102.7 mV at 1.08 and 1.32 V (schematic trigger without wire loads) |
+| trigger delay past the static threshold (trig, real ramp, tt) | high trip -0.5 ns, low trip 2.2 ns, within 0.05 ns from 1.08 to 1.32 V (schematic trigger) |
+| EN-low current after the supply ramp | 1.3 uA at tt, 7.9 uA at fast (leakage at 125 C) |
+| first CLK period and settling after the supply ramp | 97.8% and 0.73 us at tt, 97.5% and 1.09 us at fast |
+
+Runs outside CI: `make crossings`, `make trim-check` and `make drift-mismatch` have not finished a run on the drawn core. Each was started and stopped to leave the machine to the clean-clone run, and each is listed in `signoff/pending`.
 
 ## Use
 
@@ -103,7 +134,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-@@BUDGETS@@
+The first clean-clone run with the drawn core was stopped after 31 minutes, when its drift at sf had already missed. In it, one drift corner took 25 to 30 minutes and the trim sweep more than 30 minutes (the bench limit is now 90 minutes), and osc runs 35 times (30 mismatch samples), so the budget of 30 minutes and 100 CPU-minutes on 8 cores is missed by a wide margin, which `signoff/pending` lists. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
