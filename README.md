@@ -61,14 +61,17 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-The figures below come from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core), except where a row says otherwise. They were taken before R_P of the PTAT share went from 35 to 47 kOhm, which the drift runs below asked for, so every row on the drawn core is to be read again in the next clean-clone run. The clean-clone run of `.ci/run` on the final commit had not finished when these notes were written, and its tables are left in `build/signoff/quorx/`.
+The drift and trim figures below come from the clean-clone run of `.ci/run` on the commit with R_P at 47 kOhm, read from its folders under `build/signoff/quorx/spec/` while the run went on, with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). That run had not finished when these notes were written, so its verdict and its run time are not recorded here. The other figures come from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs on the drawn core with R_P at 35 kOhm, except where a row says otherwise.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| oscillates_tt | 14.4 to 17.6 MHz | 16.69 MHz at code 64 | tt | met (drawn core, R_P 35 kOhm) |
-| freq_deviation | within 4% | 3.78% tt, 3.02% fast, 4.37% sf | tt, fast, sf | missed at sf (first clean-clone run, drawn core, R_P 35 kOhm); slow and fs not finished |
-| freq_deviation_2pct (stretch) | within 2% | as above | | missed |
-| freq_trimmed, trim rows | | not read on the drawn core | | the code searches of drift show a 3.4% step from code 63 to 64 at tt (doc/notes/small-bit-steering.md) |
+| oscillates_tt | 14.4 to 17.6 MHz | 15.93 MHz at code 64 (trim sweep) | tt | met |
+| freq_trimmed | 15.76 to 16.24 MHz | 15.98 MHz at code 69 | tt | met |
+| freq_deviation | within 4% | 2.45% tt, 4.92% slow, 1.95% fast, 3.63% sf, 1.84% fs | all five | missed at slow, at 125 C and 1.08 V, with -4.1% and +2.4% at 1.08 and 1.32 V and 27 C (doc/notes/cold-low-supply.md) |
+| freq_deviation_2pct (stretch) | within 2% | as above | all five | met at fast and fs only |
+| trim_step | at most 2% | 4.92% from code 63 to 64 at tt, and steps backwards of up to 3.2% | tt | missed: the two lowest bits act backwards on the drawn trigger (doc/notes/small-bit-steering.md) |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 11.47 and 28.59 MHz | tt | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 15.93 MHz | tt | met at tt |
 | full_swing | at least 90% | 100% | all five | met (drawn core) |
 | duty_cycle | 45 to 55% | 49.89 to 50.00% | all five | met (drawn core) |
 | startup | at most 2 us | 0.48 to 0.82 us | all five | met (drawn core) |

@@ -4,4 +4,6 @@ The code searches of drift in the clean-clone CI run with the drawn core read, a
 
 Cause, from the extraction: every steering node k0 to k6 carries 8 to 11 fF of wiring in the drawn trigger, where the schematic had only the switches' junctions. A bit that is on swings its node between N1's source (0.05 to 0.13 V) and the dump diode (about 0.2 V) at every phase change, which moves about 1 fC, while bit 0 delivers 0.6 fC in a half period (42 nA). The switched charge then outweighs the current of the two lowest bits.
 
+The trim sweep of the same run at tt then read a largest step of 4.92%, from code 63 to 64, and steps backwards of up to 3.2% (code 8 to 9), against the 2% of trim_step.
+
 Not fixed yet. The steering nodes of the small bits must be kept short, or the dump node held near the mean of V(S) so that the swing shrinks, and the trim sweep rerun on the drawn core.
