@@ -51,7 +51,7 @@ Each drawn cell is placed by one KLayout script under `layout/` from the kit's P
 | quorx_tcap | 59.40 x 67.20 um | 3992 um2 | timing_cap, C seen by the charge current, 0.74 to 0.97 pF | 0.866 / 0.947 / 0.786 pF |
 | quorx_mirror | 73.80 x 41.30 um | 3048 um2 | mirror_carry, window step error at a P3 carry, at most 0.5 LSB | 0.036 / 0.029 / 0.046 LSB |
 
-The figures come from `signoff run` (trig, tcap) and `signoff sim` (mirror) on each configuration. The three cells add up to 13766 um2. The converter, the divider and the top-level wiring are not drawn.
+The figures come from `signoff run` (trig, tcap) and `signoff sim` (mirror) on each configuration, the trigger's with R_P at 35 kOhm before it went to 47 kOhm. The three cells add up to 13766 um2. The converter, the divider and the top-level wiring are not drawn.
 
 N1's isolated p-well comes out of Magic's extraction as a node of its own with N1's bulk on S (`X87 IB VCAP s s sg13_lv_nmos ... w=4u l=1u`). The junction from that p-well to nBuLay and its ring is not extracted, which `signoff/pending` lists.
 
@@ -137,7 +137,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-The first clean-clone run with the drawn core was stopped after 31 minutes, when its drift at sf had already missed. In it, one drift corner took 25 to 30 minutes and the trim sweep more than 30 minutes (the bench limit is now 90 minutes), and osc runs 35 times (30 mismatch samples), so the budget of 30 minutes and 100 CPU-minutes on 8 cores is missed by a wide margin, which `signoff/pending` lists. `.ci/run` prints the wall and CPU time of its run on its last line.
+A clean-clone run with the drawn core and R_P at 35 kOhm was stopped after 31 minutes, when its drift at sf had already missed. In it, one drift corner took 25 to 30 minutes and the trim sweep more than 30 minutes (the bench limit is now 90 minutes), and osc runs 35 times (30 mismatch samples), so the budget of 30 minutes and 100 CPU-minutes on 8 cores is missed by a wide margin, which `signoff/pending` lists. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
