@@ -6,4 +6,6 @@ Cause, from the extraction: every steering node k0 to k6 carries 8 to 11 fF of w
 
 The trim sweep of the same run at tt then read a largest step of 4.92%, from code 63 to 64, and steps backwards of up to 3.2% (code 8 to 9), against the 2% of trim_step.
 
+The mechanism was checked with two pairs of single-code runs at tt (the drift deck from 0.1 to 1.25 us, core periods after 0.9 us), once on the extracted trigger and once with its 155 capacitances that touch k0 to k6 removed from the netlist. With them, codes 63 and 64 read 16.623 and 16.054 MHz (a step of 3.5%). Without them they read 16.007 and 15.836 MHz (1.1%).
+
 Not fixed yet. The steering nodes of the small bits must be kept short, or the dump node held near the mean of V(S) so that the swing shrinks, and the trim sweep rerun on the drawn core.
