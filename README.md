@@ -66,12 +66,12 @@ The drift and trim figures below come from the clean-clone run of `.ci/run` on t
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | oscillates_tt | 14.4 to 17.6 MHz | 15.93 MHz at code 64 (trim sweep) | tt | met |
-| freq_trimmed | 15.76 to 16.24 MHz | 15.98 MHz at code 69 | tt | met |
+| freq_trimmed | 15.76 to 16.24 MHz | 15.98 MHz at code 69 | tt | met (codes 61 at sf and 57 at slow give 16.07 and 15.96 MHz) |
 | freq_deviation | within 4% | 2.45% tt, 4.92% slow, 1.95% fast, 3.63% sf, 1.84% fs | all five | missed at slow, at 125 C and 1.08 V, with -4.1% and +2.4% at 1.08 and 1.32 V and 27 C (doc/notes/cold-low-supply.md) |
 | freq_deviation_2pct (stretch) | within 2% | as above | all five | met at fast and fs only |
-| trim_step | at most 2% | 4.92% from code 63 to 64 at tt, and steps backwards of up to 3.2% | tt | missed: the two lowest bits act backwards on the drawn trigger (doc/notes/small-bit-steering.md) |
-| trim_reach_low, trim_reach_high | below and above 16 MHz | 11.47 and 28.59 MHz | tt | met |
-| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 15.93 MHz | tt | met at tt |
+| trim_step | at most 2% | 4.92% tt (from code 63 to 64, with steps backwards of up to 3.2%), 8.25% slow, 5.61% sf | tt, slow, sf | missed: the two lowest bits act backwards on the drawn trigger (doc/notes/small-bit-steering.md) |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.34 to 11.47 MHz and 25.68 to 28.59 MHz | tt, slow, sf | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 15.93 MHz tt, 14.56 MHz slow, 15.27 MHz sf | tt, slow, sf | missed at slow |
 | full_swing | at least 90% | 100% | all five | met (drawn core) |
 | duty_cycle | 45 to 55% | 49.89 to 50.00% | all five | met (drawn core) |
 | startup | at most 2 us | 0.48 to 0.82 us | all five | met (drawn core) |
