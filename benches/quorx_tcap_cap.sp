@@ -33,8 +33,8 @@ vtrim0 trim0_drive 0 0
 rtrim0 trim0_drive trim0 1k
 
 * CORE
-xvi vdd 0 vref run virun virunb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vr vbp quorx_vi
-xmirror vdd 0 vbp run runb vr ich_bank isr ib i2 i3 if ikf ik6 ik5 ik4 ik3 ik2 ik1 ik0 virun virunb quorx_mirror
+xvi vdd 0 vref run runb trim6 trim5 trim4 trim3 trim2 trim1 trim0 vr vbp quorx_vi
+xmirror vdd 0 vbp run vr ich_bank isr ib i2 i3 if ikf ik6 ik5 ik4 ik3 ik2 ik1 ik0 quorx_mirror
 vich ich_bank ich 0
 xtcap vdd 0 ich isr phi phib runb vcap quorx_tcap
 xtrig vdd 0 vcap ib i2 i3 if ikf run runb ik6 ik5 ik4 ik3 ik2 ik1 ik0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 phi phib trig quorx_trig

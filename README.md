@@ -61,7 +61,7 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-The drift and trim figures below come from the clean-clone run of `.ci/run` on the commit with R_P at 47 kOhm, read from its folders under `build/signoff/quorx/spec/` while the run went on, with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). That run had not finished when these notes were written, so its verdict and its run time are not recorded here. The other figures come from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs on the drawn core with R_P at 35 kOhm, except where a row says otherwise.
+The drift and trim figures below come from the clean-clone run of `.ci/run` on the commit with R_P at 47 kOhm, read from its folders under `build/signoff/quorx/spec/` while the run went on, with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). Its verdicts and run time are under Run budgets. The other figures come from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs on the drawn core with R_P at 35 kOhm, except where a row says otherwise.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-A clean-clone run with the drawn core and R_P at 35 kOhm was stopped after 31 minutes, when its drift at sf had already missed. In it, one drift corner took 25 to 30 minutes and the trim sweep more than 30 minutes (the bench limit is now 90 minutes), and osc runs 35 times (30 mismatch samples), so the budget of 30 minutes and 100 CPU-minutes on 8 cores is missed by a wide margin, which `signoff/pending` lists. `.ci/run` prints the wall and CPU time of its run on its last line.
+The clean-clone run of `.ci/run` on the commit with R_P at 47 kOhm took 69.5 minutes of wall time and 425 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. The trim sweep takes about 45 minutes a corner on the drawn core, drift 25 to 30 minutes a corner, and osc runs 35 times (30 mismatch samples). Its verdicts were SIGNOFF FAIL for quorx (freq_deviation at slow and trim_step, besides the open items), SIGNOFF PASS for quorx_trig and quorx_mirror with their planted faults caught, and SIGNOFF FAIL for quorx_tcap, whose bench still named the converter and mirror ports of an earlier revision. With the bench mended, `signoff run signoff/quorx_tcap.toml` in the working tree ends in SIGNOFF PASS. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
