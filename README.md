@@ -61,38 +61,38 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-The drift and trim figures below come from the clean-clone run of `.ci/run` on the commit with R_P at 47 kOhm, read from its folders under `build/signoff/quorx/spec/` while the run went on, with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). Its verdicts and run time are under Run budgets. The other figures come from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs on the drawn core with R_P at 35 kOhm, except where a row says otherwise.
+Every figure in this table comes from the clean-clone run of `.ci/run` on commit cd439d3 (R_P at 47 kOhm), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| oscillates_tt | 14.4 to 17.6 MHz | 15.93 MHz at code 64 (trim sweep) | tt | met |
-| freq_trimmed | 15.76 to 16.24 MHz | 15.98 MHz at code 69 | tt | met (codes 61 at sf and 57 at slow give 16.07 and 15.96 MHz) |
+| oscillates_tt | 14.4 to 17.6 MHz | 16.05 MHz | tt | met |
+| freq_trimmed | 15.76 to 16.24 MHz | 15.98 MHz at code 69 | tt | met |
 | freq_deviation | within 4% | 2.45% tt, 4.92% slow, 1.95% fast, 3.63% sf, 1.84% fs | all five | missed at slow, at 125 C and 1.08 V, with -4.1% and +2.4% at 1.08 and 1.32 V and 27 C (doc/notes/cold-low-supply.md) |
 | freq_deviation_2pct (stretch) | within 2% | as above | all five | met at fast and fs only |
-| trim_step | at most 2% | 4.92% tt (from code 63 to 64, with steps backwards of up to 3.2%), 8.25% slow, 5.61% sf | tt, slow, sf | missed: the two lowest bits act backwards on the drawn trigger (doc/notes/small-bit-steering.md) |
-| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.34 to 11.47 MHz and 25.68 to 28.59 MHz | tt, slow, sf | met |
-| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 15.93 MHz tt, 14.56 MHz slow, 15.27 MHz sf | tt, slow, sf | missed at slow |
-| full_swing | at least 90% | 100% | all five | met (drawn core) |
-| duty_cycle | 45 to 55% | 49.89 to 50.00% | all five | met (drawn core) |
-| startup | at most 2 us | 0.48 to 0.82 us | all five | met (drawn core) |
-| first_period (own) | at least 96% | 98.3% fast, 99.7 to 99.96% elsewhere | all five | met (drawn core) |
-| settle (own) | at most 1 us | 0.61 to 0.82 us | all five | met (drawn core) |
-| selfbias_startup | at most 1 us | 0.004 to 0.109 us | all five | met (drawn core) |
-| supply_current | below 80 uA | 77.8 uA | tt | met, 2.7% margin (drawn core) |
-| converter_pm | at least 55 deg | 67.4 to 83.8 deg | all five | met (schematic, run before the mirror was drawn) |
-| clk_quiet_en_low (own) | 0 edges | 0 | tt, slow, fast, sf, fs | met (powerup bench, schematic trigger at slow, sf and fs, drawn core at tt and fast) |
-| powerup_startup (own) | at most 2 us | 0.46 to 0.60 us | tt, slow, fast | met (drawn core at tt and fast, schematic trigger at slow) |
-| en_low_current (own) | at most 10 uA | 0.76 uA slow, 1.3 uA tt, 7.9 uA fast | all five | met (drawn core at tt and fast) |
-| last_pulse (own) | at least 95% | 99.94% | tt | met (div bench, schematic) |
-| rs_ratio_drift (own) | at most 0.2% | 2.18% | tt | missed, pending |
+| freq_sigma | below 3% | 1.32% (30 fixed-seed samples) | tt | met |
+| trim_step | at most 2% | 3.29 to 8.25%, 4.92% at tt from code 63 to 64 with steps backwards of up to 3.2% | all five | missed: the two lowest bits act backwards on the drawn trigger (doc/notes/small-bit-steering.md) |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.34 to 12.65 MHz and 25.68 to 30.52 MHz | all five | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.56 to 17.59 MHz | all five | missed at slow and fast |
+| full_swing | at least 90% | 100% | all five | met |
+| duty_cycle | 45 to 55% | 49.96 to 50.00% | all five | met |
+| startup | at most 2 us | 0.50 to 0.83 us | all five | met |
+| first_period (own) | at least 96% | 98.29 to 99.97% | all five | met |
+| settle (own) | at most 1 us | 0.62 to 0.83 us | all five | met |
+| selfbias_startup | at most 1 us | 0.004 to 0.108 us | all five | met |
+| supply_current | below 80 uA | 76.8 uA | tt | met, 4% margin |
+| converter_pm | at least 55 deg | 67.2 to 83.4 deg | all five | met |
+| clk_quiet_en_low (own) | 0 edges | 0 | all five | met |
+| powerup_startup (own) | at most 2 us | 0.50 to 0.80 us | all five | met |
+| en_low_current (own) | at most 10 uA | 0.77 to 7.93 uA, the most at fast (leakage at 125 C) | all five | met |
+| last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
+| rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
 
-Block figures on the drawn core, from the same kind of runs:
+Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs with R_P at 35 kOhm:
 
 | Figure | Value |
 |---|---|
 | static window dV (trig, slow ramp, tt) | 103.3 mV at 1.2 V, 104.1 and 102.7 mV at 1.08 and 1.32 V (schematic trigger without wire loads) |
 | trigger delay past the static threshold (trig, real ramp, tt) | high trip -0.5 ns, low trip 2.2 ns, within 0.05 ns from 1.08 to 1.32 V (schematic trigger) |
-| EN-low current after the supply ramp | 1.3 uA at tt, 7.9 uA at fast (leakage at 125 C) |
 | first CLK period and settling after the supply ramp | 97.8% and 0.73 us at tt, 97.5% and 1.09 us at fast |
 
 Runs outside CI: `make crossings`, `make trim-check` and `make drift-mismatch` have not finished a run on the drawn core. Each was started and stopped to leave the machine to the clean-clone run, and each is listed in `signoff/pending`.
