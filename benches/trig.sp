@@ -39,7 +39,12 @@ ep5c p5c 0 xmr.mb1 ib 1
 .control
 tran 0.5n 5u 0 0.5n
 meas tran vh find v(vcap_s) when v(phi_s)=$&half rise=1 td=1u
-meas tran vl find v(vcap_s) when v(phi_s)=$&half fall=1 td=1u
+* V_L on the falling ramp, after its turn at 3 us. A fall of PHI before then is the trigger
+* chattering at V_H on the rising ramp, which ramp_chatter prints as 1.
+meas tran vl find v(vcap_s) when v(phi_s)=$&half fall=1 td=3u
+meas tran first_fall when v(phi_s)=$&half fall=1 td=1u
+let ramp_chatter = first_fall lt 3e-6
+echo "ramp_chatter = $&ramp_chatter"
 let vh_mv = vh*1000
 let vl_mv = vl*1000
 let dv_mv = (vh-vl)*1000

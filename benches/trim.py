@@ -9,10 +9,14 @@ CODES = list(range(TOP_CODE + 1))
 
 def options(arguments=None):
     parser = argparse.ArgumentParser(description="Sweep every trim code of Quorx in one transient.")
-    parser.add_argument("--settle", type=int, default=0, help="core periods dropped after the first edge that follows a change")
+    # A code change disturbs the core period that follows it by up to 2% (the code switches'
+    # gates kick N1's source). Dropping one period brought the sweep at codes 0 to 8 at tt within
+    # 0.6% of settled single-code runs and its steps within 0.4% of theirs (doc/notes/trim-sweep-settle.md).
+    parser.add_argument("--settle", type=int, default=1, help="core periods dropped after the first edge that follows a change")
     parser.add_argument("--measure", type=int, default=1, help="core periods measured at each code")
     parser.add_argument("--startup-us", type=float, default=1.0, help="time allowed from EN to the first code")
-    parser.add_argument("--margin", type=float, default=1.35, help="longest core period over the expected one")
+    # The longest core period of the drawn core's sweeps is 1.16 times the expected one (slow).
+    parser.add_argument("--margin", type=float, default=1.25, help="longest core period over the expected one")
     # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
     parser.add_argument("--max-step-ps", type=float, default=300.0)
     return parser.parse_args(arguments)

@@ -64,14 +64,17 @@ xoffy py RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; start off while stopped
 xoffr pr RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; takes the eight units' leakage at 125 C while stopped, so R_P carries none
 
 * PHASES
+* Every trip runs through this chain, and its delay falls as the supply rises, most at ss and
+* 1.08 V, so the phase drivers are sized for their wired load and the chain is drawn compact
+* (doc/notes/phase-buffer-supply.md).
 xi0n phi_n I3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; minimum load on I3, whose rise time to VDD/2 follows VDD
 xi0p phi_n I3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; minimum load on I3
-xi1n phib_n phi_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; buffer
-xi1p phib_n phi_n VDD VDD sg13_lv_pmos w=1u l=0.13u    ; buffer
-xi2n PHI phib_n VSS VSS sg13_lv_nmos w=1u l=0.13u    ; drives the switch gates
-xi2p PHI phib_n VDD VDD sg13_lv_pmos w=2u l=0.13u    ; drives the switch gates
-xi3n PHIB PHI VSS VSS sg13_lv_nmos w=1u l=0.13u      ; complement for the steering pairs
-xi3p PHIB PHI VDD VDD sg13_lv_pmos w=2u l=0.13u      ; complement for the steering pairs
+xi1n phib_n phi_n VSS VSS sg13_lv_nmos w=1u l=0.13u    ; buffer, fanout near 4 into the phase drivers
+xi1p phib_n phi_n VDD VDD sg13_lv_pmos w=2u l=0.13u    ; buffer
+xi2n PHI phib_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 ; about 60 fF of switch gates and wire on PHI
+xi2p PHI phib_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 ; drives the switch gates
+xi3n PHIB PHI VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3   ; complement for the steering pairs, same load as PHI
+xi3p PHIB PHI VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3   ; complement for the steering pairs
 xi4n trig_n PHI VSS VSS sg13_lv_nmos w=0.5u l=0.13u  ; divider clock buffer
 xi4p trig_n PHI VDD VDD sg13_lv_pmos w=1u l=0.13u    ; divider clock buffer
 xi5n TRIG trig_n VSS VSS sg13_lv_nmos w=1u l=0.13u   ; divider clock buffer
@@ -83,38 +86,42 @@ xi5p TRIG trig_n VDD VDD sg13_lv_pmos w=2u l=0.13u   ; divider clock buffer
 * PD sits near N1's source, so the source and switch nodes hardly move when a bit is switched.
 * The switches carry only cascoded source currents, so their resistance drops out of dV.
 * Their widths scale with the bits to keep the switched charge in proportion to the current.
+* A bit enters N1's source through two switches in series, the phase and then its code bit.
+* Their middle node k is on S while the bit is set, so it is drawn as a shared diffusion with no
+* wire: wiring there would add to the capacitance on S with the code. A cleared bit goes to PD
+* from its own drain in both phases.
 xspf IKF PHIB S VSS sg13_lv_nmos w=1u l=0.13u       ; fixed part, on while charging
 xsdf IKF PHI pd VSS sg13_lv_nmos w=1u l=0.13u      ; dump while discharging
 xpd1 pd pd VSS VSS sg13_lv_nmos w=10u l=0.5u        ; dump diode, weak inversion near 0.15 V
 xpd2 pd pd VSS VSS sg13_lv_nmos w=10u l=0.5u        ; second half of the dump diode
-xsp6 IK6 PHIB k6 VSS sg13_lv_nmos w=1u l=0.13u      ; on while charging
+xsp6 IK6 PHIB k6 VSS sg13_lv_nmos w=1u l=0.13u      ; on while charging, in series with the code switch
 xsd6 IK6 PHI pd VSS sg13_lv_nmos w=1u l=0.13u      ; dump while discharging
-xsa6 k6 trimb6 pd VSS sg13_lv_nmos w=1u l=0.13u   ; bit low, to the dump node
-xsb6 k6 TRIM6 S VSS sg13_lv_nmos w=1u l=0.13u     ; bit high, into N1's source
-xsp5 IK5 PHIB k5 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging
+xsa6 IK6 trimb6 pd VSS sg13_lv_nmos w=1u l=0.13u   ; bit low, to the dump node while charging
+xsb6 k6 TRIM6 S VSS sg13_lv_nmos w=1u l=0.13u     ; bit high, into N1's source, shares k with xsp
+xsp5 IK5 PHIB k5 VSS sg13_lv_nmos w=0.5u l=0.13u      ; on while charging, in series with the code switch
 xsd5 IK5 PHI pd VSS sg13_lv_nmos w=0.5u l=0.13u      ; dump while discharging
-xsa5 k5 trimb5 pd VSS sg13_lv_nmos w=0.5u l=0.13u   ; bit low, to the dump node
-xsb5 k5 TRIM5 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into N1's source
-xsp4 IK4 PHIB k4 VSS sg13_lv_nmos w=0.3u l=0.13u      ; on while charging
+xsa5 IK5 trimb5 pd VSS sg13_lv_nmos w=0.5u l=0.13u   ; bit low, to the dump node while charging
+xsb5 k5 TRIM5 S VSS sg13_lv_nmos w=0.5u l=0.13u     ; bit high, into N1's source, shares k with xsp
+xsp4 IK4 PHIB k4 VSS sg13_lv_nmos w=0.3u l=0.13u      ; on while charging, in series with the code switch
 xsd4 IK4 PHI pd VSS sg13_lv_nmos w=0.3u l=0.13u      ; dump while discharging
-xsa4 k4 trimb4 pd VSS sg13_lv_nmos w=0.3u l=0.13u   ; bit low, to the dump node
-xsb4 k4 TRIM4 S VSS sg13_lv_nmos w=0.3u l=0.13u     ; bit high, into N1's source
-xsp3 IK3 PHIB k3 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsa4 IK4 trimb4 pd VSS sg13_lv_nmos w=0.3u l=0.13u   ; bit low, to the dump node while charging
+xsb4 k4 TRIM4 S VSS sg13_lv_nmos w=0.3u l=0.13u     ; bit high, into N1's source, shares k with xsp
+xsp3 IK3 PHIB k3 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging, in series with the code switch
 xsd3 IK3 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
-xsa3 k3 trimb3 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
-xsb3 k3 TRIM3 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
-xsp2 IK2 PHIB k2 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsa3 IK3 trimb3 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node while charging
+xsb3 k3 TRIM3 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source, shares k with xsp
+xsp2 IK2 PHIB k2 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging, in series with the code switch
 xsd2 IK2 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
-xsa2 k2 trimb2 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
-xsb2 k2 TRIM2 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
-xsp1 IK1 PHIB k1 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsa2 IK2 trimb2 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node while charging
+xsb2 k2 TRIM2 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source, shares k with xsp
+xsp1 IK1 PHIB k1 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging, in series with the code switch
 xsd1 IK1 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
-xsa1 k1 trimb1 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
-xsb1 k1 TRIM1 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
-xsp0 IK0 PHIB k0 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging
+xsa1 IK1 trimb1 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node while charging
+xsb1 k1 TRIM1 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source, shares k with xsp
+xsp0 IK0 PHIB k0 VSS sg13_lv_nmos w=0.15u l=0.13u      ; on while charging, in series with the code switch
 xsd0 IK0 PHI pd VSS sg13_lv_nmos w=0.15u l=0.13u      ; dump while discharging
-xsa0 k0 trimb0 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node
-xsb0 k0 TRIM0 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source
+xsa0 IK0 trimb0 pd VSS sg13_lv_nmos w=0.15u l=0.13u   ; bit low, to the dump node while charging
+xsb0 k0 TRIM0 S VSS sg13_lv_nmos w=0.15u l=0.13u     ; bit high, into N1's source, shares k with xsp
 
 * TRIM COMPLEMENTS
 xtn6 trimb6 TRIM6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; complement, light load

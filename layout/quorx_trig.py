@@ -18,7 +18,7 @@ M2_TEXT, M3_TEXT = layout.layer(10, 25), layout.layer(30, 25)
 
 PITCH = 0.5      # Metal3 tracks and Metal4 trunks
 GAP = 0.6        # Activ to Activ in a row
-FAST = ["S", "IB", "I2", "I3"]   # nets kept short and away from their neighbours
+FAST = ["S", "IB", "I2", "I3", "phi_n", "phib_n", "PHI", "PHIB"]   # nets kept short and away from their neighbours
 
 PORTS = ("VDD VSS VCAP IB I2 I3 IF IKF RUN RUNB IK6 IK5 IK4 IK3 IK2 IK1 IK0 "
          "TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PHI PHIB TRIG").split()
@@ -113,6 +113,28 @@ def mos(kind, x, yb, w, l, d, g, s, row, ng="1"):
         terminal(d if i % 2 else s, cx, top_y + 0.255, "up", row)
     gate_contact(boxes(cell, trans, GATPOLY), yb, g, row)
     return max(b.right for b in activ), top_y
+
+
+def series(kind, x, yb, w, l, d, gates, mid, s, row):
+    """Two devices in series on one Activ strip: the second device's drain is drawn over the
+    first device's source, so the node between them is their shared diffusion and its own
+    contact, with no wire."""
+    first = pcell("nmos" if kind == "n" else "pmos", x, yb, w=w, l=l, ng="1")
+    stripes = sorted((b for b in boxes(first[1], first[2], M1) if b.width() < 0.2), key=lambda b: b.left)
+    second = pcell("nmos" if kind == "n" else "pmos", x + stripes[-1].left - stripes[0].left, yb, w=w, l=l, ng="1")
+    top_y = yb
+    for _, cell, trans in (first, second):
+        top_y = max(top_y, max(b.top for b in boxes(cell, trans, ACTIV)))
+    outer = [stripes[0], sorted((b for b in boxes(second[1], second[2], M1) if b.width() < 0.2), key=lambda b: b.left)[-1]]
+    for stripe, net in zip(outer, (d, s)):
+        cx = stripe.center().x
+        box(M1, cx - 0.105, stripe.top - 0.05, cx + 0.105, top_y + 0.40)
+        terminal(net, cx, top_y + 0.255, "up", row)
+    shared = stripes[-1]   # the middle node's own contact stripe, lengthened to the Metal1 area rule
+    box(M1, shared.left, shared.bottom, shared.right, max(shared.top, shared.bottom + 0.62))
+    for (_, cell, trans), gate in zip((first, second), gates):
+        gate_contact(boxes(cell, trans, GATPOLY), yb, gate, row)
+    return max(b.right for b in boxes(second[1], second[2], ACTIV)), top_y
 
 
 def iso_n1(x, yb, d, g, s, ring_net, row):
@@ -252,26 +274,30 @@ def comparator(x, yb, row):
 # Each entry: name, w, l, drain, gate, source, and the finger count where it is not one.
 BITS = list(zip("0123456", ("0.15u", "0.15u", "0.15u", "0.15u", "0.3u", "0.5u", "1u")))
 STEERING = [("xsx2", "1u", "0.13u", "px", "PHI", "pd"), ("xsdf", "1u", "0.13u", "IKF", "PHI", "pd")]
+# The switches of a bit sit side by side, and the pair in series from the bit into N1's source
+# shares its middle diffusion, so that the steering node k carries no wire: with the bit on, k
+# is part of N1's source, and wiring on it added to the capacitance on S with the code
+# (doc/notes/small-bit-steering.md). A pair is one entry, with its two gates and its middle node.
 for bit, width in BITS:
     STEERING += [("xsd" + bit, width, "0.13u", "IK" + bit, "PHI", "pd"),
-                 ("xsa" + bit, width, "0.13u", "k" + bit, "trimb" + bit, "pd"),
-                 ("xsp" + bit, width, "0.13u", "IK" + bit, "PHIB", "k" + bit)]
-# everything that feeds N1's source sits together above N1
-STEERING += [("xsb" + bit, width, "0.13u", "k" + bit, "TRIM" + bit, "S") for bit, width in BITS]
+                 ("xsa" + bit, width, "0.13u", "IK" + bit, "trimb" + bit, "pd"),
+                 ("xsp" + bit + "+xsb" + bit, width, "0.13u", "IK" + bit, ("PHIB", "TRIM" + bit), "S", "k" + bit)]
 STEERING += [("xspf", "1u", "0.13u", "IKF", "PHIB", "S"), ("xsx1", "1u", "0.13u", "px", "PHIB", "S"),
              ("xnf", "1u", "0.5u", "VDD", "IF", "IB")]
 
-LOGIC_N = [("xnr%d" % i, "1u", "0.5u", "vfr", "vfr", "VSS") for i in range(1, 9)]
-LOGIC_N += [("xnr", "1u", "0.5u", "IF", "IF", "vfr")]
-LOGIC_N += [("xtn" + bit, "0.5u", "0.13u", "trimb" + bit, "TRIM" + bit, "VSS") for bit in "0123456"]
-LOGIC_N += [("xi5n", "1u", "0.13u", "TRIG", "trig_n", "VSS"), ("xi4n", "0.5u", "0.13u", "trig_n", "PHI", "VSS"),
-            ("xi3n", "1u", "0.13u", "PHIB", "PHI", "VSS"), ("xi2n", "1u", "0.13u", "PHI", "phib_n", "VSS"),
-            ("xi1n", "0.5u", "0.13u", "phib_n", "phi_n", "VSS")]
-LOAD_N = [("xi0n", "0.3u", "0.13u", "phi_n", "I3", "VSS")]   # beside xi0p, at the end nearest N3
+# the floor's replica sits in the steering row beside its follower xnf
+STEERING += [("xnr", "1u", "0.5u", "IF", "IF", "vfr")]
+STEERING += [("xnr%d" % i, "1u", "0.5u", "vfr", "vfr", "VSS") for i in range(1, 9)]
+LOGIC_N = [("xtn" + bit, "0.5u", "0.13u", "trimb" + bit, "TRIM" + bit, "VSS") for bit in "0123456"]
+# The phase chain is drawn as a mirror about the gap between its PMOS and NMOS segments, xi0
+# innermost and nearest N3, so phi_n and phib_n are a few microns each.
+CHAIN_N = [("xi0n", "0.3u", "0.13u", "phi_n", "I3", "VSS"), ("xi1n", "1u", "0.13u", "phib_n", "phi_n", "VSS"),
+           ("xi2n", "3u", "0.13u", "PHI", "phib_n", "VSS", "3"), ("xi3n", "3u", "0.13u", "PHIB", "PHI", "VSS", "3"),
+           ("xi4n", "0.5u", "0.13u", "trig_n", "PHI", "VSS"), ("xi5n", "1u", "0.13u", "TRIG", "trig_n", "VSS")]
 LOGIC_P = [("xtp" + bit, "1u", "0.13u", "trimb" + bit, "TRIM" + bit, "VDD") for bit in "0123456"]
 LOGIC_P += [("xi5p", "2u", "0.13u", "TRIG", "trig_n", "VDD"), ("xi4p", "1u", "0.13u", "trig_n", "PHI", "VDD"),
-            ("xi3p", "2u", "0.13u", "PHIB", "PHI", "VDD"), ("xi2p", "2u", "0.13u", "PHI", "phib_n", "VDD"),
-            ("xi1p", "1u", "0.13u", "phib_n", "phi_n", "VDD"), ("xi0p", "0.5u", "0.13u", "phi_n", "I3", "VDD")]
+            ("xi3p", "6u", "0.13u", "PHIB", "PHI", "VDD", "3"), ("xi2p", "6u", "0.13u", "PHI", "phib_n", "VDD", "3"),
+            ("xi1p", "2u", "0.13u", "phib_n", "phi_n", "VDD"), ("xi0p", "0.5u", "0.13u", "phi_n", "I3", "VDD")]
 
 PTAT_N = [("xpd%d" % i, "10u", "0.5u", "pd", "pd", "VSS") for i in (1, 2)]
 PTAT_N += [("xna%d" % i, "10u", "1u", "pa", "pa", "VSS") for i in (1, 2)]
@@ -288,19 +314,29 @@ PULLUP = [("xsy1", "0.5u", "40u", "py", "RUNB", "VDD")]
 # floor and logic on the right (column R), each with its own channels, and the PTAT resistor
 # spans the cell at the top. A net in both columns meets in a channel that spans the cell.
 COLUMN_ROWS = {"L": [[("n", PTAT_N)], [("n", START_N), ("p", START_P)], [("p", PULLUP)]],
-               "R": [[("n", STEERING)], [("n", LOGIC_N), ("p", LOGIC_P), ("n", LOAD_N)]]}
+               "R": [[("n", STEERING)], [("n", LOGIC_N), ("p", LOGIC_P), ("n", CHAIN_N)]]}
 
 
 def um(text):
     return float(text.rstrip("u"))
 
 
+def devices_of(item):
+    """Gate stripes of an entry: its finger count, or two for a series pair."""
+    if isinstance(item[4], tuple):
+        return 2
+    return int(item[6] if len(item) > 6 else 1)
+
+
 def width_of(items):
-    return sum(int(item[6] if len(item) > 6 else 1) * (0.38 + um(item[2])) + 0.3 for item in items) + GAP * (len(items) - 1)
+    return sum(devices_of(item) * (0.38 + um(item[2])) + 0.3 for item in items) + GAP * (len(items) - 1)
 
 
 def nets_of(items):
-    return {item[4] for item in items}, {item[3] for item in items} | {item[5] for item in items}
+    gates = set()
+    for item in items:
+        gates |= set(item[4]) if isinstance(item[4], tuple) else {item[4]}
+    return gates, {item[3] for item in items} | {item[5] for item in items}
 
 
 def tracks(nets):
@@ -309,8 +345,11 @@ def tracks(nets):
 
 def place(kind, items, x, yb, row):
     top_y = yb
-    for name, w, l, d, g, s, *fingers in items:
-        right, device_top = mos(kind, x, yb, w, l, d, g, s, row, *fingers)
+    for name, w, l, d, g, s, *extra in items:
+        if isinstance(g, tuple):
+            right, device_top = series(kind, x, yb, w, l, d, g, extra[0], s, row)
+        else:
+            right, device_top = mos(kind, x, yb, w, l, d, g, s, row, *extra)
         top_y = max(top_y, device_top)
         x = right + GAP
     return x - GAP, top_y

@@ -47,13 +47,13 @@ Each drawn cell is placed by one KLayout script under `layout/` from the kit's P
 
 | Cell | Size | Area | Row on the cell alone | Figure, extracted, tt / slow / fast |
 |---|---|---|---|---|
-| quorx_trig | 107.45 x 62.60 um | 6726 um2 | trig_window, static window at code 64, 75.9 to 120.9 mV | 101.1 / 101.4 / 86.7 mV |
+| quorx_trig | 107.45 x 63.60 um | 6834 um2 | trig_window, static window at code 64, 75.9 to 120.9 mV | 108.8 / 109.3 / 96.9 mV |
 | quorx_tcap | 59.40 x 67.20 um | 3992 um2 | timing_cap, C seen by the charge current, 0.74 to 0.97 pF | 0.866 / 0.947 / 0.786 pF |
 | quorx_mirror | 73.80 x 41.30 um | 3048 um2 | mirror_carry, window step error at a P3 carry, at most 0.5 LSB | 0.036 / 0.029 / 0.046 LSB |
 
-The figures come from `signoff run` (trig, tcap) and `signoff sim` (mirror) on each configuration, the trigger's with R_P at 35 kOhm before it went to 47 kOhm. The three cells add up to 13766 um2. The converter, the divider and the top-level wiring are not drawn.
+The figures come from `signoff run` (trig, tcap) and `signoff sim` (mirror) on each configuration; the trigger's are from `signoff run signoff/quorx_trig.toml` on the present drawing, with the series steering pairs and the larger phase drivers. The three cells add up to 13874 um2. The converter, the divider and the top-level wiring are not drawn.
 
-N1's isolated p-well comes out of Magic's extraction as a node of its own with N1's bulk on S (`X87 IB VCAP s s sg13_lv_nmos ... w=4u l=1u`). The junction from that p-well to nBuLay and its ring is not extracted, which `signoff/pending` lists.
+N1's isolated p-well comes out of Magic's extraction as a node of its own with N1's bulk on S (`X99 IB VCAP s s sg13_lv_nmos ... w=4u l=1u`). The junction from that p-well to nBuLay and its ring is not extracted, which `signoff/pending` lists.
 
 ![quorx_trig](doc/quorx_trig.png) ![quorx_tcap](doc/quorx_tcap.png) ![quorx_mirror](doc/quorx_mirror.png)
 
@@ -127,7 +127,7 @@ make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samp
 | trim | `benches/trim.py`, all 128 codes in one transient on the core node | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
 | drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
 | loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
-| trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, delay_high_ns, delay_low_ns, P5 headroom |
+| trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
 | rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C, each trigger on its own converter and mirror | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, RUN and RUNB loaded by the gates they drive in the other blocks, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
 

@@ -1,0 +1,16 @@
+# The trim sweep read the small bits backwards after the redraw
+
+With the steering pairs redrawn (doc/notes/small-bit-steering.md), the trim bench at tt (`signoff sim signoff/quorx.toml trim --corner tt`) still read a largest step of 2.47%, from code 3 to 4, with steps backwards from 1 to 2 and 2 to 3, and at slow 2.98% from 15 to 16 with a step backwards from 14 to 15. Settled single-code runs of drift at the same codes read steps of -1.07%, -1.02% and -1.11% from code 1 to 4 at tt, and -0.99% and -0.75% from 14 to 16 at slow: the circuit was monotonic and the sweep was not.
+
+Cause: the sweep measured the first whole core period after each code change, and that period is disturbed by the change itself. A sweep over codes 0 to 8 at tt (a scratch copy of the trim bench, `signoff sim` at tt) read, against the single-code runs at codes 1 to 4:
+
+| core periods dropped after a change | error at codes 1 to 4 | steps from code 0 to 4 |
+|---|---|---|
+| 0 (the bench as it was) | -0.34, +0.87, +2.13, +0.81% | -1.40, +0.13, +0.22, -2.39% |
+| 1 | +0.36, +0.56, +0.46, +0.46% | -0.70, -0.88, -1.10, -1.11% |
+| 2 | +0.33, +0.32, +0.22, +0.34% | -0.72, -1.09, -1.11, -0.99% |
+| 4 | +0.19, +0.15, +0.11, +0.22% | -0.84, -1.12, -1.04, -1.00% |
+
+The first period carries the kick of the code switches' gates into N1's source; what is left after it is a slow lag of 0.1 to 0.6% that shrinks with every period dropped, most likely the converter following its new resistor.
+
+Fix: the sweep drops one core period after each change (settle 1), and its windows are sized with a margin of 1.25 in place of 1.35, since the longest core period of the drawn core's sweeps (CI run and these runs, five corners) is 1.16 times the expected one. A code then takes 3.75 expected core periods in place of 2.7, so the sweep costs about 1.4 times as much. Its absolute figures still read 0.4 to 0.6% above settled runs, more than the 0.2% that the trim agreement asks, which signoff/pending lists; dropping four periods would bring it near 0.2% at 2.2 times the cost.
