@@ -36,7 +36,7 @@ READY is planned and not built yet.
 | quorx_vi | the OTA, R(code) of 118 + code rppd units with binary NMOS shorting switches, VBP held on the bias diode while stopped | schematic |
 | quorx_mirror | cascoded PMOS bank on VBP: master with its own cascode bias, charge source, sink reference, I_B, second and third stage loads, floor replica, a fixed part and seven binary bits of P3 in matched fingers, cascode bias, dummies | drawn, extracted |
 | quorx_tcap | 4 x 0.21 pF MIM in a ring of 12 dummy units, PMOS charge steering, long NMOS sink with steering, reset | drawn, extracted |
-| quorx_trig | N1 current comparator in an isolated p-well with its bulk on S, clamp and floor, current-defined second and third stages, P3 steering into N1's source or a dump diode, a 27-unit rppd string with end dummies, a PTAT sink on N1's source while charging, phase buffers | drawn, extracted |
+| quorx_trig | N1 current comparator in an isolated p-well with its bulk on S, clamp and floor, current-defined second and third stages, P3 steering into N1's source (each bit through a phase switch and a code switch in series on one diffusion) or a dump diode, a 27-unit rppd string with end dummies, a PTAT sink on N1's source while charging, phase buffers sized for their wired load | drawn, extracted |
 | quorx_div | EN synchroniser and toggle flop on TRIG, a sixteen-period start delay, a long-stop clear, RUN logic, CLK driver | schematic |
 
 Each cell is one hand-written subcircuit in `ip/` (quorx_div also holds its delay stage, quorx_div_stage), and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
@@ -61,41 +61,55 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-Every figure in this table comes from the clean-clone run of `.ci/run` on commit cd439d3 (R_P at 47 kOhm), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
+Every figure in this table comes from the clean-clone run of `.ci/run` on commit b3a5ecf (R_P at 47 kOhm, the trigger with series steering pairs and the larger phase drivers), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| oscillates_tt | 14.4 to 17.6 MHz | 16.05 MHz | tt | met |
-| freq_trimmed | 15.76 to 16.24 MHz | 15.98 MHz at code 69 | tt | met |
-| freq_deviation | within 4% | 2.45% tt, 4.92% slow, 1.95% fast, 3.63% sf, 1.84% fs | all five | missed at slow, at 125 C and 1.08 V, with -4.1% and +2.4% at 1.08 and 1.32 V and 27 C (doc/notes/cold-low-supply.md) |
-| freq_deviation_2pct (stretch) | within 2% | as above | all five | met at fast and fs only |
-| freq_sigma | below 3% | 1.32% (30 fixed-seed samples) | tt | met |
-| trim_step | at most 2% | 3.29 to 8.25%, 4.92% at tt from code 63 to 64 with steps backwards of up to 3.2% | all five | missed: the two lowest bits act backwards on the drawn trigger (doc/notes/small-bit-steering.md) |
-| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.34 to 12.65 MHz and 25.68 to 30.52 MHz | all five | met |
-| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.56 to 17.59 MHz | all five | missed at slow and fast |
+| oscillates_tt | 14.4 to 17.6 MHz | 16.08 MHz | tt | met |
+| freq_trimmed | 15.76 to 16.24 MHz | 16.00 MHz at code 65 | tt | met |
+| freq_deviation | within 4% | 1.12% tt, 2.46% slow, 1.74% fast, 1.73% sf, 0.86% fs | all five | met, at least 1.5% of margin at every corner |
+| freq_deviation_2pct (stretch) | within 2% | as above | all five | met except at slow |
+| freq_sigma | below 3% | 1.21% (30 fixed-seed samples) | tt | met |
+| trim_step | at most 2% | 1.22 to 1.26%, no step backwards at tt | all five | met |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.62 MHz and 25.49 to 30.95 MHz | all five | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.65 to 17.69 MHz | all five | missed at slow and fast |
 | full_swing | at least 90% | 100% | all five | met |
 | duty_cycle | 45 to 55% | 49.96 to 50.00% | all five | met |
-| startup | at most 2 us | 0.50 to 0.83 us | all five | met |
-| first_period (own) | at least 96% | 98.29 to 99.97% | all five | met |
+| startup | at most 2 us | 0.52 to 0.83 us | all five | met |
+| first_period (own) | at least 96% | 98.41 to 99.97% | all five | met |
 | settle (own) | at most 1 us | 0.62 to 0.83 us | all five | met |
 | selfbias_startup | at most 1 us | 0.004 to 0.108 us | all five | met |
-| supply_current | below 80 uA | 76.8 uA | tt | met, 4% margin |
+| supply_current | below 80 uA | 76.97 uA | tt | met, 3.8% margin |
 | converter_pm | at least 55 deg | 67.2 to 83.4 deg | all five | met |
 | clk_quiet_en_low (own) | 0 edges | 0 | all five | met |
-| powerup_startup (own) | at most 2 us | 0.50 to 0.80 us | all five | met |
-| en_low_current (own) | at most 10 uA | 0.77 to 7.93 uA, the most at fast (leakage at 125 C) | all five | met |
+| powerup_startup (own) | at most 2 us | 0.49 to 0.79 us | all five | met |
+| en_low_current (own) | at most 10 uA | 0.77 to 8.00 uA, the most at fast (leakage at 125 C) | all five | met |
 | last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
 | rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
 
-Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs with R_P at 35 kOhm:
+The previous clean-clone run (commit cd439d3, before the redraw) missed freq_deviation at slow (4.92%) and trim_step at every corner (3.29 to 8.25%); doc/notes/phase-buffer-supply.md and doc/notes/small-bit-steering.md give the causes and the runs behind the fixes.
+
+Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs:
 
 | Figure | Value |
 |---|---|
-| static window dV (trig, slow ramp, tt) | 103.3 mV at 1.2 V, 104.1 and 102.7 mV at 1.08 and 1.32 V (schematic trigger without wire loads) |
-| trigger delay past the static threshold (trig, real ramp, tt) | high trip -0.5 ns, low trip 2.2 ns, within 0.05 ns from 1.08 to 1.32 V (schematic trigger) |
-| first CLK period and settling after the supply ramp | 97.8% and 0.73 us at tt, 97.5% and 1.09 us at fast |
+| static window dV (trig, slow ramp, slow corner) | 109.0 and 108.1 mV at 1.08 and 1.32 V, no chatter on the slow ramp (drawn trigger as committed) |
+| core frequency against supply (trig, real ramp, slow corner) | 28.76 MHz at 1.08 V and 29.50 MHz at 1.32 V, +2.6% (drawn trigger as committed) |
+| first CLK period and settling after the supply ramp | 97.8% and 0.73 us at tt, 97.5% and 1.09 us at fast (powerup bench, R_P at 35 kOhm, before the redraw) |
 
-Runs outside CI: `make crossings`, `make trim-check` and `make drift-mismatch` have not finished a run on the drawn core. Each was started and stopped to leave the machine to the clean-clone run, and each is listed in `signoff/pending`.
+### Crossings
+
+`make crossings` ran on commit b3a5ecf (the drawn core as above): trig, rs, div, loop and osc at each of ten crossings, fifty runs. Every block worked at every crossing: ramp_chatter 0, the window 89.6 to 121.8 mV, the converter's phase margin 64.7 to 80.4 deg, last_pulse at least 99.88%, and osc started in 0.56 to 0.70 us, settled within 0.93 us with a first period of at least 98.5%, and ran at 14.52 to 18.60 MHz at code 64. It reported 13 runs with a missed row:
+
+| Crossing | Row | Figure | Note |
+|---|---|---|---|
+| all ten | rs_ratio_drift (own) | 1.37 to 3.07%, the most at ff, 125 C, 1.08 V | open at the corners too, pending |
+| ss, -40 C, 1.32 V, bcs passives | oscillates_tt | 18.60 MHz untrimmed | the row holds at tt only; trim covers 10.3 to 31 MHz |
+| ss, -40 C, 1.32 V, bcs passives | supply_current | 86.2 uA | the row holds at tt, 1.2 V and 27 C; listed in signoff/pending for the datasheet |
+| sf, 125 C, 1.32 V | supply_current | 80.4 uA | as above |
+| fs, 125 C, 1.32 V | supply_current | 80.8 uA | as above |
+
+The tests of trim agreement and drift mismatch (`make trim-check`, `make drift-mismatch`) have not been run on this drawing; `signoff/pending` lists both.
 
 ## Use
 
@@ -124,7 +138,7 @@ make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samp
 |---|---|---|
 | osc | deck from EN at code 64, CLK read by `benches/osc_post.py` | freq_mhz, duty_pct, swing_pct, startup_us, first_period_pct, settle_us, selfbias_start_us, idd_ua, vbp_ripple_mv |
 | powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, read by `benches/powerup_post.py` | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us |
-| trim | `benches/trim.py`, all 128 codes in one transient on the core node | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
+| trim | `benches/trim.py`, all 128 codes in one transient on the core node, one core period dropped and one measured after each change | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
 | drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
 | loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
 | trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
@@ -137,7 +151,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-The clean-clone run of `.ci/run` on the commit with R_P at 47 kOhm took 69.5 minutes of wall time and 425 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. The trim sweep takes about 45 minutes a corner on the drawn core, drift 25 to 30 minutes a corner, and osc runs 35 times (30 mismatch samples). Its verdicts were SIGNOFF FAIL for quorx (freq_deviation at slow and trim_step, besides the open items), SIGNOFF PASS for quorx_trig and quorx_mirror with their planted faults caught, and SIGNOFF FAIL for quorx_tcap, whose bench still named the converter and mirror ports of an earlier revision. With the bench mended, `signoff run signoff/quorx_tcap.toml` in the working tree ends in SIGNOFF PASS. `.ci/run` prints the wall and CPU time of its run on its last line.
+The clean-clone run of `.ci/run` on commit b3a5ecf took 95.4 minutes of wall time and 523.8 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. The trim sweep, which now drops one core period after each code change, takes about an hour a corner on the drawn core; drift takes 25 to 35 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff ran at most eight simulations at once, so four of the five trim sweeps started only when drift had finished. Its verdicts were SIGNOFF OPEN for quorx (everything that failed is in `signoff/pending`: rs_ratio_drift and the rows of the model, the READY logic and the flow, which are not built), with the Miller fault caught, and SIGNOFF PASS for quorx_trig, quorx_tcap and quorx_mirror, with the faults of the trigger and the mirror caught. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
