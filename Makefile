@@ -44,4 +44,4 @@ trim-check: layout
 	done; wait; grep -h '^trim_check ' build/trim_check/*.log
 
 drift-mismatch: layout
-	signoff sim signoff/quorx.toml drift --corner fast --samples 10 --out build/drift_mismatch | tee build/drift-mismatch.log
+	signoff sim signoff/quorx.toml drift --corner fast --samples 10 --at temp=27 --at vdd=1.2 --out build/drift_mismatch | tee build/drift-mismatch.log

@@ -109,7 +109,11 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 | sf, 125 C, 1.32 V | supply_current | 80.4 uA | as above |
 | fs, 125 C, 1.32 V | supply_current | 80.8 uA | as above |
 
-The tests of trim agreement and drift mismatch (`make trim-check`, `make drift-mismatch`) have not been run on this drawing; `signoff/pending` lists both.
+### Drift with mismatch
+
+`make drift-mismatch` ran on commit 8ff8858 (the drawn core as above): drift at the fast corner with 10 fixed-seed mismatch samples. That run's target did not yet pass `--at temp=27 --at vdd=1.2`, so `signoff sim` ran each sample's code search at the corner's own 125 C and 1.32 V; the target now passes them, and has not been rerun. Taken against each sample's own grid point at 27 C and 1.2 V, the worst deviation of the ten samples was 1.34 to 3.02%, the most in sample 6 (-3.02% at -40 C and 1.08 V), against 1.74% without mismatch, so mismatch took up to 1.3% of the margin. Read against the trim at 125 C and 1.32 V, sample 6 is -4.23% at -40 C and 1.08 V.
+
+`make trim-check` has not been run on this drawing; `signoff/pending` lists it.
 
 ## Use
 
