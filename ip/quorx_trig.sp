@@ -69,7 +69,7 @@ xoffr pr RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; takes the eight units' leaka
 * (doc/notes/phase-buffer-supply.md).
 xi0n phi_n I3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u    ; minimum load on I3, whose rise time to VDD/2 follows VDD
 xi0p phi_n I3 VDD VDD sg13_lv_pmos w=0.5u l=0.13u    ; minimum load on I3
-xi1n phib_n phi_n VSS VSS sg13_lv_nmos w=1u l=0.13u    ; buffer, fanout near 4 into the phase drivers
+xi1n phib_n phi_n VSS VSS sg13_lv_nmos w=1u l=0.13u    ; buffer, fanout of 3 into the phase drivers (9u of gate)
 xi1p phib_n phi_n VDD VDD sg13_lv_pmos w=2u l=0.13u    ; buffer
 xi2n PHI phib_n VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 ; about 60 fF of switch gates and wire on PHI
 xi2p PHI phib_n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=3 ; drives the switch gates

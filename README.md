@@ -93,8 +93,8 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 
 | Figure | Value |
 |---|---|
-| static window dV (trig, slow ramp, slow corner) | 109.0 and 108.1 mV at 1.08 and 1.32 V, no chatter on the slow ramp (drawn trigger as committed) |
-| core frequency against supply (trig, real ramp, slow corner) | 28.76 MHz at 1.08 V and 29.50 MHz at 1.32 V, +2.6% (drawn trigger as committed) |
+| static window dV (trig, slow ramp, slow corner) | 109.0 and 108.1 mV at 1.08 and 1.32 V, no chatter on the slow ramp (`signoff sim trig --corner slow --at vdd=1.08,1.32`, extracted trigger of commit b3a5ecf) |
+| core frequency against supply (trig, real ramp, slow corner) | 28.76 MHz at 1.08 V and 29.50 MHz at 1.32 V, +2.6% (the same run) |
 | first CLK period and settling after the supply ramp | 97.8% and 0.73 us at tt, 97.5% and 1.09 us at fast (powerup bench, R_P at 35 kOhm, before the redraw) |
 
 ### Crossings
