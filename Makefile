@@ -36,8 +36,11 @@ build:
 crossings: build
 	python3 benches/crossings.py --jobs 4
 
+# TABLES=PATTERN takes each corner's sweep from an earlier trim run on the same commit, as
+# build/signoff/quorx/spec/trim/{corner}_*/trim.csv, and runs only the settled single-code runs.
 trim-check: layout
-	python3 benches/scratch.py build/trim_check/quorx_trim_check.toml --bench trim_check
+	python3 benches/scratch.py build/trim_check/quorx_trim_check.toml --bench trim_check \
+		$(if $(TABLES),--arguments "--table '$(TABLES)'")
 	for corner in $(CORNERS); do \
 		signoff sim build/trim_check/quorx_trim_check.toml trim_check --corner $$corner --samples 0 \
 			--out build/trim_check/$$corner > build/trim_check/$$corner.log 2>&1 & \

@@ -1,6 +1,7 @@
 """Scratch copies of signoff/quorx.toml with extra corners or benches, for runs outside CI."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -16,17 +17,17 @@ def corner_lines(name, process, temp, vdd, passives=None):
     return lines + ["params = {vref = 0.4}"]
 
 
-def command_bench_lines(name):
-    return ["", "[[bench]]", f'name = "{name}"', f'command = "python3 benches/{name}.py"', f"cell = {CELLS}",
-            "minutes = 180"]
+def command_bench_lines(name, arguments=""):
+    command = f"python3 benches/{name}.py {arguments}".strip()
+    return ["", "[[bench]]", f'name = "{name}"', f"command = {json.dumps(command)}", f"cell = {CELLS}", "minutes = 180"]
 
 
-def write(path, corners=(), benches=()):
+def write(path, corners=(), benches=(), arguments=""):
     lines = CONFIG.read_text().splitlines()
     for corner in corners:
         lines += corner_lines(*corner)
     for bench in benches:
-        lines += command_bench_lines(bench)
+        lines += command_bench_lines(bench, arguments)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -36,6 +37,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("path", type=Path)
     parser.add_argument("--bench", action="append", default=[], help="a command bench benches/NAME.py")
+    parser.add_argument("--arguments", default="", help="added to each command bench's command line")
     settings = parser.parse_args()
-    write(settings.path, benches=settings.bench)
+    write(settings.path, benches=settings.bench, arguments=settings.arguments)
     sys.exit(0)

@@ -26,10 +26,29 @@ def test_trim_sweep_matches_clock_model(bench_environment, tmp_path):
     assert figures["step_pct"] == pytest.approx(100 * (expected[0] / expected[1] - 1), rel=1e-3)
 
     rows = (tmp_path / "trim.csv").read_text().splitlines()
-    assert rows[0] == "code,freq_mhz" and len(rows) == 129
+    assert rows[0] == "code,freq_mhz,up_mhz,down_mhz" and len(rows) == 129
     for row in rows[1:]:
-        code, mhz = row.split(",")
-        assert float(mhz) == pytest.approx(expected[int(code)], rel=1e-5)
+        code, *readings = row.split(",")
+        assert [float(mhz) for mhz in readings] == pytest.approx([expected[int(code)]] * 3, rel=1e-5)
+    assert (tmp_path / "trim_up.sp").is_file() and (tmp_path / "trim_down.sp").is_file()
+
+
+def test_trim_sweep_cancels_a_lag(bench_environment, tmp_path):
+    # The converter model carries 0.3 * 0.7 of the step from the previous code into the measured
+    # period (one period dropped): an upward sweep reads high, a downward one low.
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5", "FAKE_LAG": "0.3"})
+    assert done.returncode == 0, done.stderr
+
+    expected = [model_mhz(code, 16.5) for code in range(128)]
+    rows = [[float(word) for word in row.split(",")] for row in (tmp_path / "trim.csv").read_text().splitlines()[1:]]
+    for code, mhz, up, down in rows[1:-1]:
+        code = int(code)
+        lag = 0.21 * (expected[code - 1] / expected[code] - 1)
+        assert up / expected[code] - 1 == pytest.approx(lag, rel=0.05)
+        assert down / expected[code] - 1 == pytest.approx(-lag, rel=0.05)
+        assert mhz == pytest.approx(expected[code], rel=1e-5)
+    assert rows[0][1] == pytest.approx(expected[0], rel=1e-5) and rows[0][2] == rows[0][1]
+    assert rows[127][1] == pytest.approx(expected[127], rel=1e-5) and rows[127][3] == rows[127][1]
 
 
 @pytest.mark.parametrize("f64, vdd_slope, temp_slope", [(16.9, 0.05, -1e-4), (15.2, -0.05, 1e-4)])

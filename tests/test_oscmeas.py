@@ -98,15 +98,35 @@ def test_swept_trim_edges():
     assert lines[lines.index("vtrim6 trim6_drive 0 pwl(") + 1] == "+ 0 0"
 
 
-def test_sweep_schedule():
-    changes, windows = trim.schedule(1, 2, 1.3, 2.1e-6)
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_sweep_schedule(direction):
+    codes = trim.ORDERS[direction]
+    changes, windows = trim.schedule(codes, 1, 2, 1.3, 2.1e-6)
 
     assert changes[0] == 0 and windows[0][0] == 2.1e-6
     assert all(end == change for (_, end), change in zip(windows, changes[1:]))
     assert all(begin == change + oscmeas.CODE_CHANGE for (begin, _), change in zip(windows[1:], changes[1:]))
-    length = [end - begin for begin, end in windows]
-    assert length[0] == pytest.approx(4 * 1.3 * 31.25e-9 * 0.65 / (0.65 + 0.7 * 64 / 127))
-    assert (length[127] + oscmeas.CODE_CHANGE) / length[0] == pytest.approx(1.35 / 0.65, rel=1e-6)
+    length = {code: end - begin for code, (begin, end) in zip(codes, windows)}
+    first, last = codes[0], codes[-1]
+    assert length[first] == pytest.approx(4 * 1.3 * 31.25e-9 * oscmeas.period_factor(first))
+    assert (length[last] + oscmeas.CODE_CHANGE) / length[first] == pytest.approx(
+        oscmeas.period_factor(last) / oscmeas.period_factor(first), rel=1e-6)
+
+
+def test_sweep_orders_cover_every_code_once():
+    assert trim.ORDERS["up"] == list(range(128))
+    assert trim.ORDERS["down"] == list(range(127, -1, -1))
+
+
+def test_combined_reading_is_the_mean_period():
+    # 20 and 30 MHz readings: periods of 50 and 33.3 ns, mean 41.67 ns, 24 MHz, in both orders.
+    up, down = [20.0, 20.0, 30.0] + [16.0] * 124 + [17.0], [18.0, 30.0, 20.0] + [16.0] * 124 + [15.0]
+    combined = trim.combine(up, down)
+
+    assert combined[1:3] == pytest.approx([24.0, 24.0])
+    assert combined[3:127] == pytest.approx([16.0] * 124)
+    # Each end code is the first of one transient, read after start-up: up gives 0, down gives 127.
+    assert combined[0] == 20.0 and combined[127] == 15.0
 
 
 # PICKS

@@ -10,8 +10,13 @@ VDD_SLOPE = float(os.environ.get("FAKE_VDD_SLOPE", "0.05"))  # per volt
 TEMP_SLOPE = float(os.environ.get("FAKE_TEMP_SLOPE", "-1e-4"))  # per kelvin
 DUTY = 0.47
 SETTLE_STRETCH = 1.05  # the period that a code change cuts
+# A converter that lags behind a code change: the n-th whole period after the change (n from 0)
+# carries LAG * DECAY**n of the step from the previous code's period.
+LAG = float(os.environ.get("FAKE_LAG", "0"))
+DECAY = float(os.environ.get("FAKE_LAG_DECAY", "0.7"))
 START_DELAY = 0.3e-6
 RAMP = 300e-12
+PIN_EDGE = 250e-12  # a period that starts while the trim pins move runs at the new code
 
 MODE = os.environ.get("FAKE_NGSPICE_MODE", "model")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -61,12 +66,21 @@ def code_at(time):
 
 
 # WAVEFORM
-points, time = [(0.0, 0.0)], ten + START_DELAY
-while time < stop and MODE != "stuck":
-    code = code_at(time)
+def settled_period(code):
     # The core node runs at twice the CLK frequency.
-    period = 1 / frequency(code, vdd, temp) / (2 if node == "xdut.trig" else 1)
-    if code_at(time + period) != code:
+    return 1 / frequency(code, vdd, temp) / (2 if node == "xdut.trig" else 1)
+
+
+points, time = [(0.0, 0.0)], ten + START_DELAY
+previous, step, whole = code_at(time), 0.0, 0
+while time < stop and MODE != "stuck":
+    code = code_at(time + PIN_EDGE)
+    if code != previous:
+        step, whole = settled_period(previous) - settled_period(code), 0
+        previous = code
+    period = settled_period(code) + LAG * DECAY ** whole * step
+    whole += 1
+    if code_at(time + period + PIN_EDGE) != code:
         period *= SETTLE_STRETCH
     points += [(time, 0.0), (time + RAMP, vdd), (time + DUTY * period, vdd), (time + DUTY * period + RAMP, 0.0)]
     time += period

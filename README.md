@@ -133,6 +133,7 @@ Runs outside CI, whose results are recorded here when they have been run:
 ```
 make crossings       # block benches and osc at ten crossings of process, supply and temperature
 make trim-check      # the trim sweep against settled single-code runs, every corner
+                     # (TABLES=build/signoff/quorx/spec/trim/{corner}_*/trim.csv takes the sweeps of a run of the same commit)
 make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samples
 ```
 
@@ -142,14 +143,14 @@ make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samp
 |---|---|---|
 | osc | deck from EN at code 64, CLK read by `benches/osc_post.py` | freq_mhz, duty_pct, swing_pct, startup_us, first_period_pct, settle_us, selfbias_start_us, idd_ua, vbp_ripple_mv |
 | powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, read by `benches/powerup_post.py` | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us |
-| trim | `benches/trim.py`, all 128 codes in one transient on the core node, one core period dropped and one measured after each change | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
+| trim | `benches/trim.py`, all 128 codes upwards in one transient and downwards in another, run side by side on the core node, one core period dropped and one measured after each change, each code read as the mean of its two periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
 | drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
 | loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
 | trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
 | rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C, each trigger on its own converter and mirror | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, RUN and RUNB loaded by the gates they drive in the other blocks, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
 
-The trim, drift and trim-check commands and the post scripts share `benches/oscmeas.py`. Their tests in `tests/` run them against a fake ngspice (`tests/cases/fake_ngspice.py`) with a clock of known frequency, and against missing, empty, garbled and failed simulator output. The start-up and first-period measures have their own tests with clocks of known periods.
+The trim, drift and trim-check commands and the post scripts share `benches/oscmeas.py`. Their tests in `tests/` run them against a fake ngspice (`tests/cases/fake_ngspice.py`) with a clock of known frequency, with a converter lag that biases an upward and a downward sweep in opposite directions, and against missing, empty, garbled and failed simulator output. The start-up and first-period measures have their own tests with clocks of known periods.
 
 The trig bench's delay is the time that the real ramp runs past the static threshold, from its overshoot and its slope, so it is negative where the comparator trips before VCAP reaches the static V_H.
 

@@ -14,3 +14,18 @@ Cause: the sweep measured the first whole core period after each code change, an
 The first period carries the kick of the code switches' gates into N1's source; what is left after it is a slow lag of 0.1 to 0.6% that shrinks with every period dropped, most likely the converter following its new resistor.
 
 Fix: the sweep drops one core period after each change (settle 1), and its windows are sized with a margin of 1.25 in place of 1.35, since the longest core period of the drawn core's sweeps (CI run and these runs, five corners) is 1.16 times the expected one. A code then takes 3.75 expected core periods in place of 2.7, so the sweep costs about 1.4 times as much. Its absolute figures still read 0.4 to 0.6% above settled runs, more than the 0.2% that the trim agreement asks, which signoff/pending lists; dropping four periods would bring it near 0.2% at 2.2 times the cost.
+
+## The lag is the converter's, and an upward and a downward sweep cancel it
+
+A probe run at tt (a scratch bench, `signoff sim` on the drawn core, code 64 for 1.3 us and then code 65) saved the core node with VR, VBP and VBC. After the change VR rose from 392.7 to 394.3 mV, since the master's current had not yet followed the larger resistor, came back through an undershoot to 392.4 mV and settled near 1.7 us, about 300 ns after the change; the converter's crossover is near 2 MHz. The core period followed it: of the 0.55% step, 0.16% was still missing in the first and second whole periods, 0.09% in the third, and the period undershot by 0.05% in the sixth to eighth. The window on VCAP followed I_B only in part (its trip overshoot does not scale with I_B), so the period does not cancel the converter's lag.
+
+Holding each code until the converter has settled would take about ten core periods a code, three times the sweep's length. The sweep instead runs twice, upwards and downwards, in two transients side by side: after a change the lag pulls each reading towards the code before it, which lies below in one transient and above in the other, so the mean of the two periods cancels it to first order. A code at either end is the first of one transient and follows start-up, not a change, so it is read from that transient alone.
+
+A scratch sweep of codes 0 to 8 at tt (both directions, one period dropped, against settled single-code runs of 16 periods after 1.5 us):
+
+| code | upward | downward | mean of the periods |
+|---|---|---|---|
+| 2 | +0.556% | -0.413% | +0.069% |
+| 4 | +0.597% | -0.389% | +0.101% |
+
+The sweep costs twice the CPU time and the same wall time. `make trim-check` compares it with settled runs at every corner; its result is in the README.
