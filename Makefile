@@ -36,6 +36,7 @@ build:
 crossings: build
 	python3 benches/crossings.py --jobs 4
 
+# At 27 C and 1.2 V, where a part is trimmed and where signoff runs the trim bench.
 # TABLES=PATTERN takes each corner's sweep from an earlier trim run on the same commit, as
 # build/signoff/quorx/spec/trim/{corner}_*/trim.csv, and runs only the settled single-code runs.
 trim-check: layout
@@ -43,6 +44,7 @@ trim-check: layout
 		$(if $(TABLES),--arguments "--table '$(TABLES)'")
 	for corner in $(CORNERS); do \
 		signoff sim build/trim_check/quorx_trim_check.toml trim_check --corner $$corner --samples 0 \
+			--at temp=27 --at vdd=1.2 \
 			--out build/trim_check/$$corner > build/trim_check/$$corner.log 2>&1 & \
 	done; wait; grep -h '^trim_check ' build/trim_check/*.log
 
