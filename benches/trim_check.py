@@ -81,6 +81,7 @@ def main(arguments=None):
         runs = {code: pool.submit(single, corner, code) for code in codes}
         settled = {code: run.result() for code, run in runs.items()}
     errors = errors_pct(swept, settled)
+    # The largest step, from the step code to the next, as a share of the step code's frequency.
     swept_step = 100 * abs(swept[step_code + 1] / swept[step_code] - 1)
     settled_step = 100 * abs(settled[step_code + 1] / settled[step_code] - 1)
 

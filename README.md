@@ -61,18 +61,18 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-Every figure in this table comes from the clean-clone run of `.ci/run` on commit b3a5ecf (R_P at 47 kOhm, the trigger with series steering pairs and the larger phase drivers), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
+Every figure in this table comes from the clean-clone run of `.ci/run` on commit 3f0053a (R_P at 47 kOhm, the trigger with series steering pairs and the larger phase drivers, the trim sweep read upwards and downwards), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | oscillates_tt | 14.4 to 17.6 MHz | 16.08 MHz | tt | met |
-| freq_trimmed | 15.76 to 16.24 MHz | 16.00 MHz at code 65 | tt | met |
+| freq_trimmed | 15.76 to 16.24 MHz | 15.99 MHz at code 65 | tt | met |
 | freq_deviation | within 4% | 1.12% tt, 2.46% slow, 1.74% fast, 1.73% sf, 0.86% fs | all five | met, at least 1.5% of margin at every corner |
 | freq_deviation_2pct (stretch) | within 2% | as above | all five | met except at slow |
-| freq_sigma | below 3% | 1.21% (30 fixed-seed samples) | tt | met |
-| trim_step | at most 2% | 1.22 to 1.26%, no step backwards at tt | all five | met |
-| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.62 MHz and 25.49 to 30.95 MHz | all five | met |
-| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.65 to 17.69 MHz | all five | missed at slow and fast |
+| freq_sigma | below 3% | 1.20% (30 fixed-seed samples) | tt | met |
+| trim_step | at most 2% | 1.12 to 1.25%, no step backwards at any corner (the smallest 0.28%) | all five | met |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.61 MHz and 25.49 to 30.95 MHz | all five | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.62 to 17.65 MHz | all five | missed at slow and fast |
 | full_swing | at least 90% | 100% | all five | met |
 | duty_cycle | 45 to 55% | 49.96 to 50.00% | all five | met |
 | startup | at most 2 us | 0.52 to 0.83 us | all five | met |
@@ -87,7 +87,7 @@ Every figure in this table comes from the clean-clone run of `.ci/run` on commit
 | last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
 | rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
 
-The previous clean-clone run (commit cd439d3, before the redraw) missed freq_deviation at slow (4.92%) and trim_step at every corner (3.29 to 8.25%); doc/notes/phase-buffer-supply.md and doc/notes/small-bit-steering.md give the causes and the runs behind the fixes.
+The clean-clone run on commit b3a5ecf, the same circuit with the trim sweep read upwards only, gave the same figures, to the digits shown, for every row that does not come from the trim sweep (freq_sigma read 1.21% there) and read freq_trimmed 16.00 MHz, 0.4 to 0.6% above settled runs (doc/notes/trim-sweep-settle.md). The one before it (commit cd439d3, before the redraw) missed freq_deviation at slow (4.92%) and trim_step at every corner (3.29 to 8.25%); doc/notes/phase-buffer-supply.md and doc/notes/small-bit-steering.md give the causes and the runs behind the fixes.
 
 Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs:
 
@@ -111,9 +111,21 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 
 ### Drift with mismatch
 
-`make drift-mismatch` ran on commit 8ff8858 (the drawn core as above): drift at the fast corner with 10 fixed-seed mismatch samples. That run's target did not yet pass `--at temp=27 --at vdd=1.2`, so `signoff sim` ran each sample's code search at the corner's own 125 C and 1.32 V; the target now passes them, and has not been rerun. Taken against each sample's own grid point at 27 C and 1.2 V, the worst deviation of the ten samples was 1.34 to 3.02%, the most in sample 6 (-3.02% at -40 C and 1.08 V), against 1.74% without mismatch, so mismatch took up to 1.3% of the margin. Read against the trim at 125 C and 1.32 V, sample 6 is -4.23% at -40 C and 1.08 V.
+`make drift-mismatch` ran on commit 758a41f (the drawn core as above, the same circuit as the CI run of the table): drift at the fast corner with 10 fixed-seed mismatch samples, each trimmed at 27 C and 1.2 V (codes 76 to 81, 15.93 to 16.03 MHz). The worst deviation of the ten samples was 1.32 to 3.02% (sigma 0.45%), against 1.74% without mismatch. The worst sample (6) read -3.02% at -40 C and 1.08 V, which leaves 0.98% of margin on the 4% row in that sample. The samples spread most at -40 C (sigma 0.58 to 0.66%) and at 125 C (0.38 to 0.51%) and least at 27 C (0.09 to 0.12%), as a mismatch that tilts the period against temperature would make them; design review row 17 names one such term, the PTAT share's mismatch, whose fix is not built (`signoff/pending`). Which devices carry the spread was not run.
 
-`make trim-check` has not been run on this drawing; `signoff/pending` lists it.
+### Trim sweep against settled runs
+
+`make trim-check TABLES=...` ran on commit 3f0053a with the sweep tables of the CI run above (the commands of the target, corner by corner as each table was written): at each corner, settled single-code runs at 27 C and 1.2 V (16 core periods after 1.5 us) at the chosen code, codes 32, 64 and 96 and both codes of the sweep's largest step, against the sweep's readings of those codes. Every reading is within 0.2% of its settled run:
+
+| Corner | Chosen code | Worst error, mean of both directions | Upward alone | Downward alone | Largest step, swept and settled |
+|---|---|---|---|---|---|
+| tt | 65 | 0.131% (code 32) | +0.45% | -0.40% | 1.13% and 1.04% (code 0 to 1) |
+| slow | 52 | 0.103% (code 8) | +0.59% | -0.43% | 1.17% and 1.05% (code 8 to 9) |
+| fast | 80 | 0.135% (code 32) | +0.42% | -0.18% | 1.23% and 1.37% (code 31 to 32) |
+| sf | 58 | 0.186% (code 63) | +0.41% | +0.26% | 1.12% and 0.95% (code 63 to 64) |
+| fs | 70 | 0.154% (code 7) | +0.41% | -0.70% | 1.11% and 0.97% (code 6 to 7) |
+
+The upward and downward columns are the signed worst of each transient alone at the same codes: the upward sweep alone would miss 0.2% at every corner and the downward one at four of the five, which is why the sweep runs both (doc/notes/trim-sweep-settle.md). A step here is the change from the step code to the next as a share of the step code's frequency. The swept largest step differs from the settled one by up to 0.17 points (sf), within the 0.2% of each code's reading; trim_step is met by 0.6% or more either way.
 
 ## Use
 
@@ -156,7 +168,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-The clean-clone run of `.ci/run` on commit b3a5ecf took 95.4 minutes of wall time and 523.8 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. The trim sweep, which now drops one core period after each code change, takes about an hour a corner on the drawn core; drift takes 25 to 35 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff ran at most eight simulations at once, so four of the five trim sweeps started only when drift had finished. Its verdicts were SIGNOFF OPEN for quorx (everything that failed is in `signoff/pending`: rs_ratio_drift and the rows of the model, the READY logic and the flow, which are not built), with the Miller fault caught, and SIGNOFF PASS for quorx_trig, quorx_tcap and quorx_mirror, with the faults of the trigger and the mirror caught. `.ci/run` prints the wall and CPU time of its run on its last line.
+The clean-clone run of `.ci/run` on commit 3f0053a took 132.1 minutes of wall time and 743.1 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. It shared the machine with `make drift-mismatch` (four simulations at a time until about 06:35, an hour before the run ended) and the first two corners of the trim check, so its wall time is longer than the run alone would take. The trim bench now runs two transients side by side and took 73 to 81 minutes a corner, against about an hour for the single upward sweep of the run on commit b3a5ecf (95.4 minutes and 523.8 CPU-minutes in all); drift took 39 to 50 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff ran at most eight simulations at once, so the trim benches of four corners started only when drift had finished, about 50 minutes into the run. Its verdicts were SIGNOFF OPEN for quorx (everything that failed is in `signoff/pending`: rs_ratio_drift and the rows of the model, the READY logic and the flow, which are not built), with the Miller fault caught, and SIGNOFF PASS for quorx_trig, quorx_tcap and quorx_mirror, with the faults of the trigger and the mirror caught. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 

@@ -4,4 +4,4 @@
 
 Cause: `signoff sim --samples N` runs each sample at the corner's own supply and temperature; the row's trim point applies only where `--at` names it, and the target did not.
 
-Fix: the target passes `--at temp=27 --at vdd=1.2`. A two-sample start of the fixed command wrote headers at 27 C and 1.2 V and was stopped; the ten-sample run has not been repeated. The README gives the run's figures taken against each sample's own 27 C, 1.2 V grid point: 1.34 to 3.02%, against 1.74% without mismatch.
+Fix: the target passes `--at temp=27 --at vdd=1.2`. Taken against each sample's own 27 C, 1.2 V grid point, the first run read 1.34 to 3.02%, against 1.74% without mismatch. The fixed target, run in full on commit 758a41f, trimmed the samples at codes 76 to 81 and read 1.32 to 3.02% (README), so re-referencing had given nearly the same spread.
