@@ -17,7 +17,7 @@ Fix: the sweep drops one core period after each change (settle 1), and its windo
 
 ## The lag is the converter's, and an upward and a downward sweep cancel it
 
-A probe run at tt (a scratch bench, `signoff sim` on the drawn core, code 64 for 1.3 us and then code 65) saved the core node with VR, VBP and VBC. After the change VR rose from 392.7 to 394.3 mV, since the master's current had not yet followed the larger resistor, came back through an undershoot to 392.4 mV and settled near 1.7 us, about 300 ns after the change; the converter's crossover is near 2 MHz. The core period followed it: of the 0.55% step, 0.16% was still missing in the first and second whole periods, 0.09% in the third, and the period undershot by 0.05% in the sixth to eighth. The window on VCAP followed I_B only in part (its trip overshoot does not scale with I_B), so the period does not cancel the converter's lag.
+A probe run at tt (a scratch bench, `signoff sim` on the drawn core, code 64 from the start, code 65 from 1.4 us) saved the core node with VR, VBP and VBC. After the change VR rose from 392.7 to 394.3 mV, since the master's current had not yet followed the larger resistor, came back through an undershoot to 392.4 mV and settled near 1.7 us, about 300 ns after the change; the converter's crossover is near 2 MHz. The core period followed it: of the 0.55% step, 0.16% was still missing in the first and second whole periods, 0.09% in the third, and the period undershot by 0.05% in the sixth to eighth. A second probe run saved VCAP: two whole periods after the change its peak-to-peak window was 0.12% above its settled value while VR, and so I_B, was 0.41% above, so the window followed I_B only in part and the period does not cancel the converter's lag. Which part of the window does not follow I_B was not run.
 
 Holding each code until the converter has settled would take about ten core periods a code, three times the sweep's length. The sweep instead runs twice, upwards and downwards, in two transients side by side: after a change the lag pulls each reading towards the code before it, which lies below in one transient and above in the other, so the mean of the two periods cancels it to first order. A code at either end is the first of one transient and follows start-up, not a change, so it is read from that transient alone.
 
