@@ -115,7 +115,7 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 
 ### Trim sweep against settled runs
 
-`make trim-check TABLES=...` ran on commit 3f0053a with the sweep tables of the CI run above (the commands of the target, corner by corner as each table was written): at each corner, settled single-code runs at 27 C and 1.2 V (16 core periods after 1.5 us) at the chosen code, codes 32, 64 and 96 and both codes of the sweep's largest step, against the sweep's readings of those codes. Every reading is within 0.2% of its settled run:
+`make trim-check TABLES=...` ran on commit 2793aa0, the same circuit and benches as 3f0053a, with the sweep tables of the CI run of 3f0053a above (the commands of the target, corner by corner as each table was written): at each corner, settled single-code runs at 27 C and 1.2 V (16 core periods after 1.5 us) at the chosen code, codes 32, 64 and 96 and both codes of the sweep's largest step, against the sweep's readings of those codes. Every reading is within 0.2% of its settled run:
 
 | Corner | Chosen code | Worst error, mean of both directions | Upward alone | Downward alone | Largest step, swept and settled |
 |---|---|---|---|---|---|
@@ -168,7 +168,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-The clean-clone run of `.ci/run` on commit 3f0053a took 132.1 minutes of wall time and 743.1 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. It shared the machine with `make drift-mismatch` (four simulations at a time until about 06:35, an hour before the run ended) and the first two corners of the trim check, so its wall time is longer than the run alone would take. The trim bench now runs two transients side by side and took 73 to 81 minutes a corner, against about an hour for the single upward sweep of the run on commit b3a5ecf (95.4 minutes and 523.8 CPU-minutes in all); drift took 39 to 50 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff ran at most eight simulations at once, so the trim benches of four corners started only when drift had finished, about 50 minutes into the run. Its verdicts were SIGNOFF OPEN for quorx (everything that failed is in `signoff/pending`: rs_ratio_drift and the rows of the model, the READY logic and the flow, which are not built), with the Miller fault caught, and SIGNOFF PASS for quorx_trig, quorx_tcap and quorx_mirror, with the faults of the trigger and the mirror caught. A second clean-clone run, on commit 25859a1 with nothing else on the machine, gave the same figures and verdicts in 96.9 minutes of wall time and 720.9 CPU-minutes. `.ci/run` prints the wall and CPU time of its run on its last line.
+The clean-clone run of `.ci/run` on commit 3f0053a took 132.1 minutes of wall time and 743.1 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. It shared the machine with `make drift-mismatch` (four simulations at a time from before the run began until about 06:35, a few minutes before it ended) and the first two corners of the trim check, so its wall time is longer than the run alone would take. The trim bench now runs two transients side by side and took 73 to 81 minutes a corner, against about an hour for the single upward sweep of the run on commit b3a5ecf (95.4 minutes and 523.8 CPU-minutes in all); drift took 39 to 50 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff ran at most eight simulations at once, so the trim benches of four corners started only when drift had finished, about 50 minutes into the run. Its verdicts were SIGNOFF OPEN for quorx (everything that failed is in `signoff/pending`: rs_ratio_drift and the rows of the model, the READY logic and the flow, which are not built), with the Miller fault caught, and SIGNOFF PASS for quorx_trig, quorx_tcap and quorx_mirror, with the faults of the trigger and the mirror caught. A second clean-clone run, on commit 25859a1 with nothing else on the machine, gave the same figures and verdicts in 96.9 minutes of wall time and 720.9 CPU-minutes. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
