@@ -6,22 +6,32 @@ LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/quorx_*.p
 CORNERS := tt slow fast sf fs
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: osc test unit signoff layout crossings trim-check drift-mismatch
+.PHONY: osc test unit signoff layout rtl crossings trim-check drift-mismatch plots
 
 # Whole oscillator at the typical corner
-osc:
+osc: layout rtl
 	signoff sim signoff/quorx.toml osc --corner tt --samples 0
 
 # Own tests, then the sign-off of every configuration
 test: unit signoff
 
-unit: layout
+unit: layout rtl
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout rtl
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
 	done; exit $$status
+
+# READY logic for the mixed-signal runs
+rtl: build/rtl/quorx_ready.vvp build/rtl/quorx_ready.sp
+
+build/rtl/quorx_ready.vvp: rtl/quorx_ready.sv benches/quorx_ready_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s quorx_ready_cosim -o $@ benches/quorx_ready_cosim.sv rtl/quorx_ready.sv
+
+build/rtl/quorx_ready.sp: benches/quorx_ready_cosim.sp.in build/rtl/quorx_ready.vvp
+	sed 's|@VVP@|$(CURDIR)/build/rtl/quorx_ready.vvp|' $< > $@
 
 # Drawn cells
 layout: $(LAYOUTS)
@@ -39,7 +49,7 @@ crossings: build
 # At 27 C and 1.2 V, where a part is trimmed and where signoff runs the trim bench.
 # TABLES=PATTERN takes each corner's sweep from an earlier trim run on the same commit, as
 # build/signoff/quorx/spec/trim/{corner}_*/trim.csv, and runs only the settled single-code runs.
-trim-check: layout
+trim-check: layout rtl
 	python3 benches/scratch.py build/trim_check/quorx_trim_check.toml --bench trim_check \
 		$(if $(TABLES),--arguments "--table '$(TABLES)'")
 	for corner in $(CORNERS); do \
@@ -48,5 +58,11 @@ trim-check: layout
 			--out build/trim_check/$$corner > build/trim_check/$$corner.log 2>&1 & \
 	done; wait; grep -h '^trim_check ' build/trim_check/*.log
 
-drift-mismatch: layout
+drift-mismatch: layout rtl
 	signoff sim signoff/quorx.toml drift --corner fast --samples 10 --at temp=27 --at vdd=1.2 --out build/drift_mismatch | tee build/drift-mismatch.log
+
+# Datasheet plots and results table from a signoff run of quorx.toml (BUILD is its build folder).
+plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --root-user-action=ignore matplotlib
+	python3 doc/plots.py --build $(or $(BUILD),build) --commit $(COMMIT)
+	klayout -zz -r layout/png.py -rd gds=$(or $(BUILD),build)/flow/results/ihp-sg13g2/quorx_ready/base/6_final.gds -rd png=doc/quorx_ready.png

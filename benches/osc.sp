@@ -1,5 +1,6 @@
 Quorx whole oscillator from enable at code 64
 .include $ROOT/ip/quorx.sp
+.include $ROOT/build/rtl/quorx_ready.sp
 .include $ROOT/benches/fixture.inc
 .param ten=100n
 

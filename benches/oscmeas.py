@@ -127,6 +127,7 @@ def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="cl
         f".param ten={spice_time(EN_RISE)}",
         f'.include "{corner.netlist}"',
         f'.include "{ROOT / "ip/quorx.sp"}"',
+        f'.include "{ROOT / "build/rtl/quorx_ready.sp"}"',
         f'.include "{stdcell}"',
         f'.include "{ROOT / "benches/fixture.inc"}"',
         "",

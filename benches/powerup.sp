@@ -1,9 +1,11 @@
 Quorx supply ramp with EN low, then start-up from EN at code 64
 .include $ROOT/ip/quorx.sp
+.include $ROOT/build/rtl/quorx_ready.sp
 
 * SUPPLY RAMP
 * VDD rises from 0 in 2 us with EN low. The reference and the set trim bit come up with it,
-* as the chip's bandgap buffer and trim register would. EN rises 1 us after the ramp.
+* as the chip's bandgap buffer and trim register would. EN rises 1 us after the ramp, and the
+* run lasts until READY has risen at the slowest corner and 0.6 us of settled clock follows.
 vsupply vdd 0 pwl(0 0 2u {vdd})
 vref_src vref_drive 0 pwl(0 0 2u {vref})
 rref vref_drive vref 10k
@@ -27,17 +29,19 @@ rtrim1 trim1_drive trim1 1k
 vtrim0 trim0_drive 0 0
 rtrim0 trim0_drive trim0 1k
 
-* CLOCK-TREE LOAD
-xdut vdd 0 vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk quorx
+* CLOCK-TREE AND READY LOADS
+xdut vdd 0 vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk ready quorx
+cready ready 0 10f
 xclkbuf clkbuf clk vdd 0 sg13g2_buf_8
 cwire clk 0 50f
 
-.save v(clk) i(vsupply)
+.save v(clk) v(ready) i(vsupply)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 300p 5u 0 300p
+tran 300p 6.8u 0 300p
 wrdata clk.txt v(clk)
+wrdata ready.txt v(ready)
 
 * SUPPLY CURRENT WITH EN LOW
 meas tran idd_stopped avg i(vsupply) from=2.5u to=3u

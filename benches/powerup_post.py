@@ -1,4 +1,4 @@
-"""Clock figures of the powerup bench: edges while EN is low, then start-up and first periods from EN."""
+"""Clock figures of the powerup bench: edges while EN is low, start-up and first periods from EN, then READY."""
 
 import os
 import sys
@@ -10,8 +10,8 @@ from osc_post import first_periods, startup_us
 
 RAMP = 2e-6
 EN_RISE = 3e-6
-STOP = 5.0e-6
-WINDOW = (4.4e-6, STOP)
+STOP = 6.8e-6
+WINDOW = (6.2e-6, STOP)
 ALIVE_V = 0.3  # supply above which a CLK level counts
 
 
@@ -47,12 +47,35 @@ def highest_stopped_pct(times, values, vdd):
     return max(levels)
 
 
+def ready_figures(clock_rises, ready_times, ready_values, vdd, settled):
+    """READY's rise from EN, the CLK rising edges up to it, and the worst CLK period error from
+    the edge that raised it, in % of the settled period."""
+    rises = [time for time in rising_edges(ready_times, ready_values, vdd) if time > EN_RISE]
+    if not rises:
+        raise MeasureError("READY never rose after EN")
+    counted = [time for time in clock_rises if EN_RISE < time < rises[0]]
+    edges = [time for time in clock_rises if time >= (counted or [EN_RISE])[-1]]
+    if len(edges) < 4:
+        raise MeasureError(f"{len(edges) - 1} CLK periods from READY to the end of the run, 3 needed")
+    errors = [abs((end - begin) / settled - 1) * 100 for begin, end in zip(edges, edges[1:])]
+    return {
+        "ready_us": (rises[0] - EN_RISE) * 1e6,
+        "ready_clk_edges": len(counted),
+        "ready_error_pct": max(errors),
+        "ready_edges_en_low": edges_while_stopped(ready_times, ready_values, vdd),
+    }
+
+
+def settled_period(rises):
+    edges = [time for time in rises if WINDOW[0] <= time <= WINDOW[1]]
+    if len(edges) < 5:
+        raise MeasureError(f"{len(edges)} CLK rising edges in the settled window, 5 needed")
+    return (edges[-1] - edges[0]) / (len(edges) - 1)
+
+
 def powerup_figures(times, values, vdd):
     rises = rising_edges(times, values, vdd)
-    settled_edges = [time for time in rises if WINDOW[0] <= time <= WINDOW[1]]
-    if len(settled_edges) < 5:
-        raise MeasureError(f"{len(settled_edges)} CLK rising edges in the settled window, 5 needed")
-    settled = (settled_edges[-1] - settled_edges[0]) / (len(settled_edges) - 1)
+    settled = settled_period(rises)
     start = startup_us(times, values, vdd, EN_RISE)
     first_period_pct, settle_us = first_periods(rises, EN_RISE + start * 1e-6, settled, EN_RISE)
     return {
@@ -69,7 +92,12 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         times, values = read_wrdata(folder / "clk.txt", STOP)
-        print_figures(powerup_figures(times, values, vdd))
+        figures = powerup_figures(times, values, vdd)
+        rises = rising_edges(times, values, vdd)
+        ready_times, ready_values = read_wrdata(folder / "ready.txt", STOP, "ready")
+        figures |= ready_figures(rises, ready_times, ready_values, vdd, settled_period(rises))
+        figures["ready_margin_us"] = figures["ready_us"] - figures["powerup_settle_us"]
+        print_figures(figures)
     except (KeyError, ValueError) as error:
         print(f"powerup_post: bad environment: {error}", file=sys.stderr)
         return 1

@@ -174,11 +174,77 @@ def test_powerup_post_fails_on_missing_or_garbled_clock(tmp_path, text):
     assert done.returncode == 1 and "powerup_post:" in done.stderr
 
 
+def write_ready(path, rise, vdd=1.2, stop=powerup_post.STOP, fall=None):
+    lines = [" time v(ready)", " 0 0"]
+    lines += [f" {rise:.6e} 0", f" {rise + 1e-10:.6e} {vdd}"]
+    if fall is not None:
+        lines += [f" {fall:.6e} {vdd}", f" {fall + 1e-10:.6e} 0"]
+    lines.append(f" {stop:.6e} {0 if fall is not None else vdd}")
+    path.write_text("\n".join(lines) + "\n")
+
+
 def test_powerup_post_reads_a_clean_start(tmp_path):
     write_clock(tmp_path / "clk.txt", powerup_post.STOP, 3.2e-6, PERIOD)
+    # The 34th rising edge from 3.2 us, where the clock crosses half the supply
+    write_ready(tmp_path / "ready.txt", 3.2e-6 + 33 * PERIOD + 0.2e-9)
     done = run_post("powerup_post", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert figures["clk_edges_en_low"] == "0"
     assert float(figures["powerup_startup_us"]) == pytest.approx(0.2, abs=1e-3)
     assert float(figures["powerup_first_period_pct"]) == pytest.approx(100.0, abs=0.1)
+    assert figures["ready_clk_edges"] == "34"
+    assert float(figures["ready_us"]) == pytest.approx(0.2 + 33 * PERIOD * 1e6, abs=1e-3)
+    assert float(figures["ready_error_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert figures["ready_edges_en_low"] == "0"
+    assert float(figures["ready_margin_us"]) == pytest.approx(33 * PERIOD * 1e6, abs=2e-3)
+
+
+@pytest.mark.parametrize("text", [None, "", " time v(ready)\n 0 0\n 1e-6 junk\n"])
+def test_powerup_post_fails_on_missing_or_garbled_ready(tmp_path, text):
+    write_clock(tmp_path / "clk.txt", powerup_post.STOP, 3.2e-6, PERIOD)
+    if text is not None:
+        (tmp_path / "ready.txt").write_text(text)
+    done = run_post("powerup_post", tmp_path)
+    assert done.returncode == 1 and "ready.txt" in done.stderr
+
+
+# READY
+def ready_wave(rise, fall=None, stop=6.8e-6, vdd=1.2):
+    times = [0.0, rise, rise + 1e-10, stop]
+    values = [0.0, 0.0, vdd, vdd]
+    if fall is not None:
+        times = [0.0, rise, rise + 1e-10, fall, fall + 1e-10, stop]
+        values = [0.0, 0.0, vdd, vdd, 0.0, 0.0]
+    return times, values
+
+
+@pytest.mark.parametrize("late", [1.02, 0.98])
+def test_ready_error_takes_the_worst_period_after_ready_either_sign(late):
+    periods = [PERIOD] * 35 + [PERIOD, late * PERIOD, PERIOD, 1.004 * PERIOD, PERIOD]
+    edges = clock_edges(3.2e-6, periods)
+    times, values = ready_wave(edges[33] + 1e-10)
+    figures = powerup_post.ready_figures(edges, times, values, 1.2, PERIOD)
+    assert figures["ready_clk_edges"] == 34
+    assert figures["ready_error_pct"] == pytest.approx(2.0)
+    assert figures["ready_us"] == pytest.approx((edges[33] + 1.5e-10 - powerup_post.EN_RISE) * 1e6, abs=1e-6)
+
+
+def test_ready_error_ignores_periods_before_ready():
+    edges = clock_edges(3.2e-6, [0.9 * PERIOD] + [PERIOD] * 45)
+    times, values = ready_wave(edges[33] + 1e-10)
+    assert powerup_post.ready_figures(edges, times, values, 1.2, PERIOD)["ready_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ready_that_falls_and_never_rises_after_en_fails():
+    edges = clock_edges(3.2e-6, [PERIOD] * 45)
+    times, values = [0.0, 3.1e-6, 3.1001e-6, 6.8e-6], [1.2, 1.2, 0.0, 0.0]
+    with pytest.raises(MeasureError, match="READY never rose"):
+        powerup_post.ready_figures(edges, times, values, 1.2, PERIOD)
+
+
+def test_ready_near_the_end_of_the_run_fails():
+    edges = clock_edges(3.2e-6, [PERIOD] * 35)
+    times, values = ready_wave(edges[33] + 1e-10)
+    with pytest.raises(MeasureError, match="3 needed"):
+        powerup_post.ready_figures(edges, times, values, 1.2, PERIOD)

@@ -8,6 +8,10 @@ from pathlib import Path
 F64 = float(os.environ.get("FAKE_F64_MHZ", "16.5")) * 1e6
 VDD_SLOPE = float(os.environ.get("FAKE_VDD_SLOPE", "0.05"))  # per volt
 TEMP_SLOPE = float(os.environ.get("FAKE_TEMP_SLOPE", "-1e-4"))  # per kelvin
+TEMP_BOW = float(os.environ.get("FAKE_TEMP_BOW", "0"))  # per kelvin squared, from 27 C
+CODE_BOW = float(os.environ.get("FAKE_CODE_BOW", "0"))  # per code squared, from code 64
+# The first periods after start-up, as multiples of the settled one.
+FIRST = [float(word) for word in os.environ.get("FAKE_FIRST", "").split(",") if word]
 DUTY = 0.47
 SETTLE_STRETCH = 1.05  # the period that a code change cuts
 # A converter that lags behind a code change: the n-th whole period after the change (n from 0)
@@ -33,7 +37,8 @@ def level(word):
 
 def frequency(code, vdd, temp):
     factor = (0.65 + 0.7 * code / 127) / (0.65 + 0.7 * 64 / 127)
-    return F64 / factor * (1 + VDD_SLOPE * (vdd - 1.2)) * (1 + TEMP_SLOPE * (temp - 27))
+    bows = (1 + TEMP_BOW * (temp - 27) ** 2) * (1 + CODE_BOW * (code - 64) ** 2)
+    return F64 / factor * (1 + VDD_SLOPE * (vdd - 1.2)) * (1 + TEMP_SLOPE * (temp - 27)) * bows
 
 
 # DECK
@@ -72,14 +77,17 @@ def settled_period(code):
 
 
 points, time = [(0.0, 0.0)], ten + START_DELAY
-previous, step, whole = code_at(time), 0.0, 0
+previous, step, whole, count = code_at(time), 0.0, 0, 0
 while time < stop and MODE != "stuck":
     code = code_at(time + PIN_EDGE)
     if code != previous:
         step, whole = settled_period(previous) - settled_period(code), 0
         previous = code
     period = settled_period(code) + LAG * DECAY ** whole * step
+    if count < len(FIRST):
+        period *= FIRST[count]
     whole += 1
+    count += 1
     if code_at(time + period + PIN_EDGE) != code:
         period *= SETTLE_STRETCH
     points += [(time, 0.0), (time + RAMP, vdd), (time + DUTY * period, vdd), (time + DUTY * period + RAMP, 0.0)]

@@ -1,0 +1,4 @@
+all:
+	sleep 60
+
+drc:

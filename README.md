@@ -25,8 +25,7 @@ When EN rises, the bank comes up from its parked bias and CLK is held for sixtee
 | EN | input | enable, active high, VDD level. It must stay low until VDD is in range. When EN falls, CLK finishes its high phase and then stays low. |
 | TRIM6..TRIM0 | input | binary trim code, 64 gives the untrimmed frequency, higher codes are slower (bench: 1 kOhm each) |
 | CLK | output | 16 MHz into the clock-tree root (bench: sg13g2_buf_8 input and 50 fF) |
-
-READY is planned and not built yet.
+| READY | output | high from the 34th rising CLK edge after EN (two synchroniser edges and 32 counted cycles), low at once when EN falls (bench: 10 fF) |
 
 ## Blocks
 
@@ -38,8 +37,18 @@ READY is planned and not built yet.
 | quorx_tcap | 4 x 0.21 pF MIM in a ring of 12 dummy units, PMOS charge steering, long NMOS sink with steering, reset | drawn, extracted |
 | quorx_trig | N1 current comparator in an isolated p-well with its bulk on S, clamp and floor, current-defined second and third stages, P3 steering into N1's source (each bit through a phase switch and a code switch in series on one diffusion) or a dump diode, a 27-unit rppd string with end dummies, a PTAT sink on N1's source while charging, phase buffers sized for their wired load | drawn, extracted |
 | quorx_div | EN synchroniser and toggle flop on TRIG, a sixteen-period start delay, a long-stop clear, RUN logic, CLK driver | schematic |
+| quorx_ready | READY logic in SystemVerilog (`rtl/quorx_ready.sv`): EN clears every flop, its release passes two flops on CLK, then a 5-bit count of 32 cycles | RTL in Icarus inside the ngspice runs (d_cosim), routed by the stock OpenROAD flow |
 
 Each cell is one hand-written subcircuit in `ip/` (quorx_div also holds its delay stage, quorx_div_stage), and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
+
+## Views for integration
+
+| View | Where |
+|---|---|
+| datasheet, with every row at every corner and its source | `doc/datasheet.rst` |
+| trim procedure for test | `doc/trim.rst` |
+| real-number SystemVerilog model and its tables, one a corner | `model/quorx.sv`, `model/tables/`, `model/README.md` |
+| READY logic | `rtl/quorx_ready.sv`, routed by `flow/flow.py` |
 
 ## Layout
 
@@ -147,6 +156,7 @@ make crossings       # block benches and osc at ten crossings of process, supply
 make trim-check      # the trim sweep against settled single-code runs, every corner
                      # (TABLES=build/signoff/quorx/spec/trim/{corner}_*/trim.csv takes the sweeps of a run of the same commit)
 make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samples
+make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from a run's build folder
 ```
 
 ## Benches
@@ -154,13 +164,16 @@ make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samp
 | Bench | Kind | Prints |
 |---|---|---|
 | osc | deck from EN at code 64, CLK read by `benches/osc_post.py` | freq_mhz, duty_pct, swing_pct, startup_us, first_period_pct, settle_us, selfbias_start_us, idd_ua, vbp_ripple_mv |
-| powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, read by `benches/powerup_post.py` | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us |
+| powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, run until READY has risen and 0.6 us of settled clock follows, read by `benches/powerup_post.py` | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us, ready_us, ready_clk_edges, ready_margin_us, ready_error_pct, ready_edges_en_low |
 | trim | `benches/trim.py`, all 128 codes upwards in one transient and downwards in another, run side by side on the core node, one core period dropped and one measured after each change, each code read as the mean of its two periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
 | drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
 | loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
 | trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
 | rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C, each trigger on its own converter and mirror | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, RUN and RUNB loaded by the gates they drive in the other blocks, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
+| model | `benches/model.py`: transistor runs at code 64 on a grid of 1.08, 1.2 and 1.32 V by -40, 27 and 125 C and at codes 0, 32 and 127 at 1.2 V and 27 C write the corner's table; transistors and the model in Icarus then run at 1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20 | period_error_pct, each point's error, duty, start-up and first-period errors, the table's figures |
+| logic | `benches/logic.py`: the self-checking bench `benches/quorx_ready_tb.sv` around the model with the tt table, and the reset test `benches/quorx_ready_reset_tb.sv` | checks, failures, unknown_outputs |
+| flow | `flow/flow.py`: quorx_ready through the stock OpenROAD flow, slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations, areas |
 
 The trim, drift and trim-check commands and the post scripts share `benches/oscmeas.py`. Their tests in `tests/` run them against a fake ngspice (`tests/cases/fake_ngspice.py`) with a clock of known frequency, with a converter lag that biases an upward and a downward sweep in opposite directions, and against missing, empty, garbled and failed simulator output. The start-up and first-period measures have their own tests with clocks of known periods.
 
