@@ -32,7 +32,7 @@ Ports
      - 0.4 V from the chip's bandgap buffer (characterised through 10 kOhm and 1 pF)
    * - EN
      - input
-     - enable, active high. EN must stay low until VDD is in range. When EN falls, CLK finishes its high phase and stays low.
+     - enable, active high. EN must stay low until VDD is in range.
    * - TRIM6..TRIM0
      - input
      - binary trim code. 64 gives the untrimmed frequency, and higher codes are slower.
@@ -54,7 +54,7 @@ row settle. READY passes EN's release through two flops on CLK and rises after 3
 rises about 2.2 us after the first CLK edge, well after the clock has settled (rows
 ready_after_settle and ready_error).
 
-When EN falls, CLK finishes its high phase and stays low, and READY falls at once. The part can be
+EN is sampled on the core, so CLK never gives a short pulse. When EN falls in a high phase of CLK, the phase finishes, and when it falls in a low phase, one more whole period comes out. CLK then stays low. READY falls at once. The part can be
 enabled again at any time, and READY counts again from zero.
 
 Characterisation

@@ -50,10 +50,12 @@ def plot_drift(spec, out):
         for axis, corner in zip(axes, CORNERS):
             code, points = drift_points(spec, corner)
             table = next(bench_folders(spec, "model", corner)[0].glob("*.tbl"))
+            folder = Path(scratch) / corner
+            folder.mkdir()
             for vdd, color in zip(SUPPLIES, ("tab:blue", "tab:green", "tab:red")):
                 grid = [(vdd, temp, code) for temp in TEMPERATURES]
-                periods = model.model_periods(table, grid, Path(scratch) / f"{corner}_{vdd:g}")
-                axis.plot(list(TEMPERATURES), [1e3 / period for period in periods], color=color, lw=1,
+                periods = model.model_periods(table, grid, folder)
+                axis.plot(list(TEMPERATURES), [1e-6 / period for period in periods], color=color, lw=1,
                           label=f"{vdd:g} V, model")
                 measured = [(temp, mhz) for supply, temp, mhz in points if abs(supply - vdd) < 1e-6]
                 axis.plot(*zip(*measured), "o", color=color, ms=3, label=f"{vdd:g} V, transistors")

@@ -89,8 +89,8 @@ def test_en_falling_stops_the_clock_after_whole_phases(binary, phase):
 
     stopped = model.run_model(binary, (1.2, 27, 64), 3e-6, en_fall=en_fall)
 
-    # In a high phase the phase finishes; in a low phase EN was sampled high at the fall before
-    # it, so one more whole period comes out.
+    # A high phase finishes. In a low phase EN was sampled high at the fall before it, so one
+    # more whole period comes out.
     last = 10 if phase == "high" else 11
     assert stopped["rise"] == pytest.approx(rises[:last + 1], abs=1e-15)
     assert stopped["fall"] == pytest.approx(falls[:last + 1], abs=1e-15)
@@ -204,9 +204,9 @@ def test_bench_tables_the_clock_law(bench_environment, tmp_path):
 
 
 @pytest.mark.parametrize("bow, worst", [
-    # A bow in temperature is missed most at 76 C, between 27 and 125 C; the model reads long.
+    # A bow in temperature is missed most at 76 C, between 27 and 125 C, where the model reads long.
     ({"FAKE_TEMP_BOW": "-4e-6"}, 1),
-    # A bow in code is missed most at code 96, between 64 and 127; the model reads short.
+    # A bow in code is missed most at code 96, between 64 and 127, where the model reads short.
     ({"FAKE_CODE_BOW": "1e-5"}, 0),
 ])
 def test_bench_reports_an_error_of_known_size(bench_environment, bow, worst):

@@ -22,7 +22,7 @@ When EN rises, the bank comes up from its parked bias and CLK is held for sixtee
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | ground | |
 | VREF | input | 0.4 V reference (bench: 10 kOhm, 1 pF) |
-| EN | input | enable, active high, VDD level. It must stay low until VDD is in range. When EN falls, CLK finishes its high phase and then stays low. |
+| EN | input | enable, active high, VDD level. It must stay low until VDD is in range. When EN falls in a high phase of CLK, the phase finishes, and in a low phase one more whole period comes out. CLK then stays low. |
 | TRIM6..TRIM0 | input | binary trim code, 64 gives the untrimmed frequency, higher codes are slower (bench: 1 kOhm each) |
 | CLK | output | 16 MHz into the clock-tree root (bench: sg13g2_buf_8 input and 50 fF) |
 | READY | output | high from the 34th rising CLK edge after EN (two synchroniser edges and 32 counted cycles), low at once when EN falls (bench: 10 fF) |

@@ -48,8 +48,11 @@ The model bench simulates the transistors at two points that are off the table i
 |---|---|---|---|---|---|
 | tt | -0.31% | +0.30% | 0.03 points | 0.73% | 0.44 points |
 | slow | -0.08% | +0.16% | 0.02 points | 1.58% | 0.17 points |
+| fast | -0.43% | -0.49% | 0.03 points | 2.69% | 0.93 points |
+| sf | -0.22% | +0.62% | 0.03 points | 3.25% | 0.57 points |
+| fs | -0.39% | -0.28% | 0.04 points | 0.32% | 0.66 points |
 
-Most of the period error is the curvature of the trim law between the tabulated codes. The tables are from runs without mismatch, and the untrimmed frequency has a sigma of 1.2% from mismatch (freq_sigma), which the model leaves out.
+The worst period error is 0.62% (sf), and most of it is the curvature of the trim law between the tabulated codes (codes 0, 32, 64 and 127 read period ratios of 0.568, 0.779, 1 and 1.407 at tt). The start-up and first-period errors are printed by the bench and judged by no row. The tables are from runs without mismatch, and the untrimmed frequency has a sigma of 1.2% from mismatch (freq_sigma), which the model leaves out.
 
 ## Use
 

@@ -1,6 +1,6 @@
 # READY stayed unknown with EN low from time zero
 
-The reset test runs three models side by side, with EN declared low, driven low by an initial block at time zero, and unknown for 100 ns before it goes low. With EN declared low (`logic en = 1'b0;`, or a net tied low by `assign`), READY read X from the start and stayed X after EN rose, through 122 rising CLK edges. The reset test counted 2039 unknown outputs with the model and the table of its tests, and 0 in the other two cases.
+The reset test runs three models side by side, with EN declared low, driven low by an initial block at time zero, and unknown for 100 ns before it goes low. With EN declared low (`logic en = 1'b0;`, or a net tied low by `assign`), READY read X from the start and stayed X after EN rose, through 121 rising CLK edges. The reset test counted 2037 unknown outputs with the model at tt (model/tables/tt.tbl), and 0 in the other two cases.
 
 Cause: every flop of quorx_ready clears on `negedge en`. A variable declared low, or a net tied low, has no event at time zero, so the clear never runs in simulation and the flops keep their initial X. After EN rises, the count advances only while `!ready` is true, so an unknown READY holds the count and itself at X for good. In silicon the clear is a level and the flops come up cleared, so only simulation is affected. A chip testbench that ties EN low at power-up hits this.
 
