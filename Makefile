@@ -6,7 +6,7 @@ LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/quorx_*.p
 CORNERS := tt slow fast sf fs
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: osc test unit signoff layout rtl crossings trim-check drift-mismatch plots
+.PHONY: osc test unit signoff layout rtl crossings trim-check drift-mismatch model plots
 
 # Whole oscillator at the typical corner
 osc: layout rtl
@@ -60,6 +60,16 @@ trim-check: layout rtl
 
 drift-mismatch: layout rtl
 	signoff sim signoff/quorx.toml drift --corner fast --samples 10 --at temp=27 --at vdd=1.2 --out build/drift_mismatch | tee build/drift-mismatch.log
+
+# The model bench at every corner, with the tables it writes copied to model/tables/.
+# It takes about 60 CPU-minutes a corner, which CI's time limit cannot hold beside the other benches.
+model: layout rtl
+	python3 benches/scratch.py build/model/quorx_model.toml --bench model
+	for corner in $(CORNERS); do \
+		signoff sim build/model/quorx_model.toml model --corner $$corner --samples 0 \
+			--out build/model/$$corner > build/model/$$corner.log 2>&1 || exit 1; \
+		cp build/model/$$corner/spec/model/$$corner/$$corner.tbl model/tables/; \
+	done; grep -h '^row model_period\|^model ' build/model/*.log
 
 # Datasheet plots and results table from a signoff run of quorx.toml (BUILD is its build folder).
 plots:

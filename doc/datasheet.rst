@@ -102,9 +102,10 @@ extracted from their layouts (capacitance only), and quorx_ota, quorx_vi and quo
 schematics with estimated wire loads. signoff calls such a mixed run "on the schematic". The trim
 and drift rows are taken at 27 C and 1.2 V, where the part is trimmed, and drift then runs 1.08 to
 1.32 V at -40, 27 and 125 C. freq_sigma comes from 30 fixed-seed mismatch samples at tt. READY is
-the RTL of ``rtl/quorx_ready.sv``, run in Icarus inside the ngspice runs. The model rows compare the
-real-number model with the transistors, and the logic and flow rows come from Icarus and the
-OpenROAD flow.
+the RTL of ``rtl/quorx_ready.sv``, run in Icarus inside the ngspice runs. The logic and flow rows
+come from Icarus and the OpenROAD flow. The model row compares the real-number model with the
+transistors. Its bench runs outside CI (``make model``), so the table below does not carry it, and
+its figures are in the Model section.
 
 .. include:: results.rst
 
@@ -190,4 +191,36 @@ Model
 and temperature as real inputs (model/README.md). It times CLK from a table of its corner in
 ``model/tables/``, which the model bench writes from transistor runs of the drawn core, and READY
 comes from the same RTL as the silicon. The model bench compares it with the transistors at points
-off the tables in supply, temperature and code (row model_period).
+off the tables in supply, temperature and code (row model_period, at most 2%).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Period error at 1.14 V, -7 C, code 96
+     - Period error at 1.26 V, 76 C, code 20
+     - period_error_pct
+   * - tt
+     - -0.31%
+     - +0.30%
+     - 0.31
+   * - slow
+     - -0.08%
+     - +0.16%
+     - 0.16
+   * - fast
+     - -0.43%
+     - -0.49%
+     - 0.49
+   * - sf
+     - -0.22%
+     - +0.62%
+     - 0.62
+   * - fs
+     - -0.39%
+     - -0.28%
+     - 0.39
+
+These come from ``signoff sim signoff/quorx.toml model`` at each corner on the circuit and benches of
+commit a881dbd, the runs that wrote ``model/tables/``. Transistors and model are compared on the
+settled period, and the start-up is within 0.3 to 3.3% of the transistors at the same points.

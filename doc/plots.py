@@ -49,7 +49,7 @@ def plot_drift(spec, out):
     with tempfile.TemporaryDirectory() as scratch:
         for axis, corner in zip(axes, CORNERS):
             code, points = drift_points(spec, corner)
-            table = next(bench_folders(spec, "model", corner)[0].glob("*.tbl"))
+            table = ROOT / "model/tables" / f"{corner}.tbl"
             folder = Path(scratch) / corner
             folder.mkdir()
             for vdd, color in zip(SUPPLIES, ("tab:blue", "tab:green", "tab:red")):

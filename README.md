@@ -96,6 +96,22 @@ Every figure in this table comes from the clean-clone run of `.ci/run` on commit
 | last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
 | rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
 
+The READY logic, the model, the logic bench and the flow are new on commit a881dbd. Their figures come from `signoff sim` runs of each bench on the circuit and benches of that commit. The model bench takes about 60 CPU-minutes a corner, so it runs outside CI (`make model`), and model_period stays in `signoff/pending` for CI:
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| model_period | at most 2% | 0.31% tt, 0.16% slow, 0.49% fast, 0.62% sf, 0.39% fs | all five | met outside CI, pending in CI |
+| logic_checks, logic_failures | at least 10 checks, no failure | 33 checks, 0 failures (tt table) | no corner | met |
+| logic_unknown | no unknown output | 0 | no corner | met |
+| flow_setup, flow_hold | slack not negative | 14.03 ns setup (slow Liberty), 0.126 ns hold (fast Liberty), 5% derate | the flow's slow and fast | met |
+| flow_drc, flow_antenna | no violation | 0 and 0 | routed layout | met |
+| ready_count (own) | 34 CLK edges | 34 | tt | met |
+| ready_after_settle (own) | READY after settling | 1.80 us after | tt | met |
+| ready_error (own) | at most 0.5% | 0.007% | tt | met |
+| ready_quiet_en_low (own) | no READY edge with EN low | 0 | tt | met |
+
+The READY rows at tt come from `signoff sim powerup --corner tt`, READY 2.55 us after EN. The other corners of those rows run in CI only. The model bench's tables for the five corners are in `model/tables/`, from the same runs.
+
 The clean-clone run on commit b3a5ecf, the same circuit with the trim sweep read upwards only, gave the same figures, to the digits shown, for every row that does not come from the trim sweep (freq_sigma read 1.21% there) and read freq_trimmed 16.00 MHz, 0.4 to 0.6% above settled runs (doc/notes/trim-sweep-settle.md). The one before it (commit cd439d3, before the redraw) missed freq_deviation at slow (4.92%) and trim_step at every corner (3.29 to 8.25%); doc/notes/phase-buffer-supply.md and doc/notes/small-bit-steering.md give the causes and the runs behind the fixes.
 
 Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0` runs:
@@ -156,6 +172,7 @@ make crossings       # block benches and osc at ten crossings of process, supply
 make trim-check      # the trim sweep against settled single-code runs, every corner
                      # (TABLES=build/signoff/quorx/spec/trim/{corner}_*/trim.csv takes the sweeps of a run of the same commit)
 make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samples
+make model           # the model bench at the five corners, tables copied to model/tables/
 make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from a run's build folder
 ```
 
@@ -171,7 +188,7 @@ make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from
 | trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
 | rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C, each trigger on its own converter and mirror | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, RUN and RUNB loaded by the gates they drive in the other blocks, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
-| model | `benches/model.py`: transistor runs at code 64 on a grid of 1.08, 1.2 and 1.32 V by -40, 27 and 125 C and at codes 0, 32 and 127 at 1.2 V and 27 C write the corner's table; transistors and the model in Icarus then run at 1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20 | period_error_pct, each point's error, duty, start-up and first-period errors, the table's figures |
+| model (outside CI, `make model`) | `benches/model.py`: transistor runs at code 64 on a grid of 1.08, 1.2 and 1.32 V by -40, 27 and 125 C and at codes 0, 32 and 127 at 1.2 V and 27 C write the corner's table; transistors and the model in Icarus then run at 1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20 | period_error_pct, each point's error, duty, start-up and first-period errors, the table's figures |
 | logic | `benches/logic.py`: the self-checking bench `benches/quorx_ready_tb.sv` around the model with the tt table, and the reset test `benches/quorx_ready_reset_tb.sv` | checks, failures, unknown_outputs |
 | flow | `flow/flow.py`: quorx_ready through the stock OpenROAD flow, slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations, areas |
 
