@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tempfile
 import tomllib
@@ -106,34 +107,72 @@ def plot_startup(spec, out):
 
 
 # RESULTS TABLE
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
 def limits():
     rows = {}
     for name in ("signoff/quorx.limits.toml", "signoff/quorx.toml"):
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             bounds = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
-            rows[row["name"]] = (" and ".join(bound for bound in bounds if bound), row.get("unit", ""), row.get("stretch", False))
+            rows[row["name"]] = (" and ".join(bound for bound in bounds if bound), row.get("unit", ""), row.get("stretch", False),
+                                 row["figure"], "samples" in row)
     return rows
 
 
-def results_table(spec, commit):
-    values = read_csv(spec / "values.csv")
+def printed_figures(folder):
+    """The last value printed under each name in a run folder's logs."""
+    figures = {}
+    for log in ("run.log", "command.log", "post.log"):
+        if (folder / log).is_file():
+            for line in (folder / log).read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    figures[match[1]] = float(match[2])
+    return figures
+
+
+def figures_from_runs(spec):
+    """Figures of the finished runs of each corner, for a run whose values.csv is not written yet."""
     found = {}
-    for row in values:
-        corner = row["where"].split()[0].split(",")[0]
-        found.setdefault(row["row"], {}).setdefault(corner, []).append((float(row["value"]), row["netlist"]))
-    lines = [f".. Written by doc/plots.py from the values.csv of the signoff run on commit {commit}.", "",
+    for name, (_, _, _, figure, sampled) in limits().items():
+        bench, printed = figure.split(".")
+        if sampled:
+            continue
+        for corner in CORNERS:
+            for folder in sorted((spec / bench).glob(f"{corner}*")):
+                rest = folder.name[len(corner):]
+                if rest and not rest.startswith("_temp_"):
+                    continue
+                value = printed_figures(folder).get(printed)
+                if value is not None:
+                    found.setdefault(name, {}).setdefault(corner, []).append(value)
+    return found
+
+
+def results_table(spec, commit):
+    found = {}
+    if (spec / "values.csv").is_file():
+        source = f"the values.csv of the signoff run on commit {commit}"
+        for row in read_csv(spec / "values.csv"):
+            corner = row["where"].split()[0].split(",")[0].split("_")[0]
+            found.setdefault(row["row"], {}).setdefault(corner, []).append(float(row["value"]))
+    else:
+        source = (f"the logs of the runs that had finished in the signoff run on commit {commit}, "
+                  "before it had written values.csv; an empty cell had not run")
+        found = figures_from_runs(spec)
+    lines = [f".. Written by doc/plots.py from {source}.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit",
              *[f"     - {corner}" for corner in CORNERS]]
-    for name, (bound, unit, stretch) in limits().items():
+    for name, (bound, unit, stretch, _, _) in limits().items():
         if name not in found:
             continue
         cells = []
         for corner in CORNERS:
-            readings = found[name].get(corner)
-            if not readings:
+            numbers = found[name].get(corner)
+            if not numbers:
                 cells.append("")
                 continue
-            numbers = [value for value, _ in readings]
             low, high = min(numbers), max(numbers)
             cells.append(f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}")
         lines += [f"   * - {name}{' (stretch)' if stretch else ''}", f"     - {bound} {unit}".rstrip(),
@@ -148,14 +187,21 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     settings = parser.parse_args()
     spec = settings.build / "signoff/quorx/spec"
-    try:
-        settings.out.mkdir(parents=True, exist_ok=True)
-        (ROOT / "doc/results.rst").write_text(results_table(spec, settings.commit))
-        plot_trim(spec, settings.out)
-        plot_startup(spec, settings.out)
-        plot_drift(spec, settings.out)
-    except (MeasureError, StopIteration, KeyError, ValueError) as error:
-        sys.exit(f"plots: {error!r}")
+    settings.out.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    steps = [
+        lambda: (ROOT / "doc/results.rst").write_text(results_table(spec, settings.commit)),
+        lambda: plot_trim(spec, settings.out),
+        lambda: plot_startup(spec, settings.out),
+        lambda: plot_drift(spec, settings.out),
+    ]
+    for step in steps:
+        try:
+            step()
+        except (MeasureError, KeyError, ValueError, IndexError) as error:
+            print(f"plots: {error}", file=sys.stderr)
+            failed += 1
+    sys.exit(1 if failed else 0)
 
 
 if __name__ == "__main__":
