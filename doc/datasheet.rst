@@ -51,7 +51,7 @@ is the row en_low_current below. When EN rises, the bias and the bank start with
 the divider holds CLK for sixteen core periods while the converter settles, and the first CLK
 edge follows (row startup). Every CLK period is within 0.5% of the settled one by the time given in
 row settle. READY passes EN's release through two flops on CLK and rises after 32 more cycles, so it
-rises about 2.2 us after the first CLK edge, well after the clock has settled (rows
+rises 33 periods (about 2.1 us) after the first CLK edge, well after the clock has settled (rows
 ready_after_settle and ready_error).
 
 EN is sampled on the core, so CLK never gives a short pulse. When EN falls in a high phase of CLK, the phase finishes, and when it falls in a low phase, one more whole period comes out. CLK then stays low. READY falls at once. The part can be
