@@ -76,7 +76,11 @@ def test_drift_matches_clock_model(bench_environment, tmp_path, f64, vdd_slope, 
     assert len(list(tmp_path.glob("drift_*.sp"))) == 8
 
 
-@pytest.mark.parametrize("bench", ["trim", "drift"])
+# The model bench reads CLK from EN, so a clock that never starts fails on its start-up.
+STUCK = {"trim": "0 rising edges", "drift": "0 rising edges", "model": "CLK never rose to 90% of VDD"}
+
+
+@pytest.mark.parametrize("bench", ["trim", "drift", "model"])
 @pytest.mark.parametrize("mode, message", [
     ("exit", "ngspice exited with code 3"),
     ("error", "ngspice printed 'Error: unknown subckt"),
@@ -85,9 +89,10 @@ def test_drift_matches_clock_model(bench_environment, tmp_path, f64, vdd_slope, 
     ("empty", "is empty"),
     ("garbled", "cannot be read"),
     ("short", "short of the"),
-    ("stuck", "0 rising edges"),
+    ("stuck", None),
 ])
 def test_failed_simulation_stops_the_bench(bench_environment, bench, mode, message):
+    message = message or STUCK[bench]
     done = run_bench(bench, bench_environment | {"FAKE_NGSPICE_MODE": mode})
 
     assert done.returncode != 0

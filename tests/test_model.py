@@ -226,25 +226,6 @@ def test_bench_reports_an_error_of_known_size(bench_environment, bow, worst):
     assert figures["period_error_pct"] == pytest.approx(abs(expected[worst]), abs=1e-4)
 
 
-@pytest.mark.parametrize("mode, message", [
-    ("exit", "ngspice exited with code 3"),
-    ("error", "ngspice printed 'Error: unknown subckt"),
-    ("timestep", "Timestep too small"),
-    ("missing", "ngspice wrote no"),
-    ("empty", "is empty"),
-    ("garbled", "cannot be read"),
-    ("short", "short of the"),
-    ("stuck", "CLK never rose to 90% of VDD"),
-])
-def test_failed_simulation_stops_the_bench(bench_environment, mode, message):
-    done = run_bench("model", bench_environment | {"FAKE_NGSPICE_MODE": mode})
-
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert len(done.stderr.strip().splitlines()) == 1
-    assert done.stderr.startswith("model: ") and message in done.stderr
-
-
 @pytest.mark.parametrize("tools, message", [
     ({"QUORX_IVERILOG": "/nonexistent/iverilog"}, "cannot start /nonexistent/iverilog"),
     ({"QUORX_IVERILOG": "false"}, "iverilog failed"),
