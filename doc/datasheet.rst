@@ -133,7 +133,7 @@ table), and the dots are the transistor runs of the drift bench. The grey band i
 
 .. image:: plots/trim_law.png
 
-CLK against trim code at 27 C and 1.2 V, from the trim bench's sweep (transistors).
+CLK against trim code at 27 C and 1.2 V, from the trim bench's sweep (transistors), at each corner whose sweep had finished in the run that ``results.rst`` names (tt only in the present plot).
 
 .. image:: plots/startup.png
 

@@ -74,7 +74,10 @@ def plot_drift(spec, out):
 # TRIM LAW
 def plot_trim(spec, out):
     figure, axis = plt.subplots(figsize=(4.2, 2.8))
-    for corner in CORNERS:
+    corners = [corner for corner in CORNERS if list((spec / "trim").glob(f"{corner}*/trim.csv"))]
+    if not corners:
+        raise MeasureError(f"no finished trim sweep under {spec}")
+    for corner in corners:
         rows = read_csv(bench_folders(spec, "trim", corner)[0] / "trim.csv")
         axis.plot([int(row["code"]) for row in rows], [float(row["freq_mhz"]) for row in rows], lw=1, label=corner)
     axis.axhline(16, color="0.5", lw=0.5)
@@ -116,7 +119,7 @@ def limits():
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             bounds = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
             rows[row["name"]] = (" and ".join(bound for bound in bounds if bound), row.get("unit", ""), row.get("stretch", False),
-                                 row["figure"], "samples" in row)
+                                 row["figure"], "samples" in row, row.get("corners", list(CORNERS)))
     return rows
 
 
@@ -135,11 +138,11 @@ def printed_figures(folder):
 def figures_from_runs(spec):
     """Figures of the finished runs of each corner, for a run whose values.csv is not written yet."""
     found = {}
-    for name, (_, _, _, figure, sampled) in limits().items():
+    for name, (_, _, _, figure, sampled, corners) in limits().items():
         bench, printed = figure.split(".")
         if sampled:
             continue
-        for corner in CORNERS:
+        for corner in corners:
             for folder in sorted((spec / bench).glob(f"{corner}*")):
                 rest = folder.name[len(corner):]
                 if rest and not rest.startswith("_temp_"):
@@ -164,7 +167,7 @@ def results_table(spec, commit):
     lines = [f".. Written by doc/plots.py from {source}.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit",
              *[f"     - {corner}" for corner in CORNERS]]
-    for name, (bound, unit, stretch, _, _) in limits().items():
+    for name, (bound, unit, stretch, _, _, _) in limits().items():
         if name not in found:
             continue
         cells = []

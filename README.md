@@ -96,7 +96,7 @@ Every figure in this table comes from the clean-clone run of `.ci/run` on commit
 | last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
 | rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
 
-The READY logic, the model, the logic bench and the flow are new on commit a881dbd. Their figures come from `signoff sim` runs of each bench on the circuit and benches of that commit. The model bench takes about 60 CPU-minutes a corner, so it runs outside CI (`make model`), and model_period stays in `signoff/pending` for CI:
+The clean-clone run of `.ci/run` on commit df25ad7, which puts the READY logic into every run, had finished drift, osc, loop, div, rs, the trim bench at tt, logic and flow when this README was last written, and read the same figures as above to the digits shown except supply_current 77.16 uA (the READY logic's clock input, 10 fF at 16 MHz, adds 0.19 uA), freq_deviation 1.14% tt, 2.45% slow and 1.72% sf, and first_period 98.39% at fast. doc/results.rst holds its figures at each corner. The READY logic, the model, the logic bench and the flow are new on commit a881dbd. Their figures come from `signoff sim` runs of each bench on the circuit and benches of that commit. The model bench takes about 60 CPU-minutes a corner, so it runs outside CI (`make model`), and model_period stays in `signoff/pending` for CI:
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -198,7 +198,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-The clean-clone run of `.ci/run` on commit 3f0053a took 132.1 minutes of wall time and 743.1 CPU-minutes on the 8-core machine, against a budget of 30 minutes and 100 CPU-minutes, which `signoff/pending` lists. It shared the machine with `make drift-mismatch` (four simulations at a time from before the run began until about 06:35, a few minutes before it ended) and the first two corners of the trim check, so its wall time is longer than the run alone would take. The trim bench now runs two transients side by side and took 73 to 81 minutes a corner, against about an hour for the single upward sweep of the run on commit b3a5ecf (95.4 minutes and 523.8 CPU-minutes in all); drift took 39 to 50 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff ran at most eight simulations at once, so the trim benches of four corners started only when drift had finished, about 50 minutes into the run. Its verdicts were SIGNOFF OPEN for quorx (everything that failed is in `signoff/pending`: rs_ratio_drift and the rows of the model, the READY logic and the flow, which are not built), with the Miller fault caught, and SIGNOFF PASS for quorx_trig, quorx_tcap and quorx_mirror, with the faults of the trigger and the mirror caught. A second clean-clone run, on commit 25859a1 with nothing else on the machine, gave the same figures and verdicts in 96.9 minutes of wall time and 720.9 CPU-minutes. `.ci/run` prints the wall and CPU time of its run on its last line.
+CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The clean-clone run of `.ci/run` on commit 25859a1, with nothing else on the machine, took 96.9 minutes of wall time and 720.9 CPU-minutes. The trim bench runs two transients side by side and takes about an hour a corner, drift 39 to 50 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff runs at most eight simulations at once, so the trim benches of four corners start only when drift has finished. Commit df25ad7 adds the READY logic to every run, lengthens the powerup bench from 5 to 6.8 us, and adds the logic and flow benches (about a minute each) and two faults. Its clean-clone run was still going when these figures were written. The model bench takes about 60 CPU-minutes a corner, and with it the run would need about 1050 CPU-minutes, which 8 cores cannot finish within 120 minutes, so it runs outside CI (`make model`). `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
