@@ -171,6 +171,20 @@
      - 2.857
      - 1.64
      - 2.168
+   * - clk_quiet_en_low
+     - at most 0
+     - 0
+     - 0
+     - 
+     - 
+     - 
+   * - powerup_startup
+     - at most 2 us
+     - 0.4976
+     - 0.7907
+     - 
+     - 
+     - 
    * - first_period
      - at least 96 %
      - 99.81
@@ -185,3 +199,38 @@
      - 0.7417
      - 0.6473
      - 0.6199
+   * - en_low_current
+     - at most 10 uA
+     - 1.327
+     - 0.7726
+     - 
+     - 
+     - 
+   * - ready_count
+     - at least 34 and at most 34
+     - 34
+     - 34
+     - 
+     - 
+     - 
+   * - ready_after_settle
+     - at least 0 us
+     - 1.804
+     - 2.295
+     - 
+     - 
+     - 
+   * - ready_error
+     - at most 0.5 %
+     - 0.007225
+     - 0.003846
+     - 
+     - 
+     - 
+   * - ready_quiet_en_low
+     - at most 0
+     - 0
+     - 0
+     - 
+     - 
+     - 

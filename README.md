@@ -110,7 +110,7 @@ The clean-clone run of `.ci/run` on commit df25ad7, which puts the READY logic i
 | ready_error (own) | at most 0.5% | 0.007% | tt | met |
 | ready_quiet_en_low (own) | no READY edge with EN low | 0 | tt | met |
 
-The READY rows at tt come from `signoff sim powerup --corner tt`, READY 2.55 us after EN. The other corners of those rows run in CI only. The model bench's tables for the five corners are in `model/tables/`, from the same runs.
+The READY rows at tt come from `signoff sim powerup --corner tt`, READY 2.55 us after EN. The clean-clone run of df25ad7 read the same at tt and, at slow, 34 edges, READY 2.30 us after the clock settled and 0.004% error; its other corners had not finished. The model bench's tables for the five corners are in `model/tables/`, from the same runs.
 
 The clean-clone run on commit b3a5ecf, the same circuit with the trim sweep read upwards only, gave the same figures, to the digits shown, for every row that does not come from the trim sweep (freq_sigma read 1.21% there) and read freq_trimmed 16.00 MHz, 0.4 to 0.6% above settled runs (doc/notes/trim-sweep-settle.md). The one before it (commit cd439d3, before the redraw) missed freq_deviation at slow (4.92%) and trim_step at every corner (3.29 to 8.25%); doc/notes/phase-buffer-supply.md and doc/notes/small-bit-steering.md give the causes and the runs behind the fixes.
 
