@@ -31,7 +31,7 @@ rtrim0 trim0_drive trim0 1k
 
 * CLOCK-TREE AND READY LOADS
 xdut vdd 0 vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk ready quorx
-cready ready 0 10f
+cready ready 0 10f    ; READY input of the always-on domain and its wire
 xclkbuf clkbuf clk vdd 0 sg13g2_buf_8
 cwire clk 0 50f
 
