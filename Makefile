@@ -61,15 +61,16 @@ trim-check: layout rtl
 drift-mismatch: layout rtl
 	signoff sim signoff/quorx.toml drift --corner fast --samples 10 --at temp=27 --at vdd=1.2 --out build/drift_mismatch | tee build/drift-mismatch.log
 
-# The model bench at every corner, with the tables it writes copied to model/tables/.
-# It takes about 60 CPU-minutes a corner, which CI's time limit cannot hold beside the other benches.
+# The model bench at every corner in full, writing each corner's table, with the tables copied to
+# model/tables/. It takes about 60 CPU-minutes a corner, so CI runs the model bench on the committed
+# tables, at its check points only.
 model: layout rtl
-	python3 benches/scratch.py build/model/quorx_model.toml --bench model
+	python3 benches/scratch.py build/model/quorx_model.toml --bench model_tables --script model
 	for corner in $(CORNERS); do \
-		signoff sim build/model/quorx_model.toml model --corner $$corner --samples 0 \
+		signoff sim build/model/quorx_model.toml model_tables --corner $$corner --samples 0 \
 			--out build/model/$$corner > build/model/$$corner.log 2>&1 || exit 1; \
-		cp build/model/$$corner/spec/model/$$corner/$$corner.tbl model/tables/; \
-	done; grep -h '^row model_period\|^model ' build/model/*.log
+		cp build/model/$$corner/spec/model_tables/$$corner/$$corner.tbl model/tables/; \
+	done; grep -h '^model_tables ' build/model/*.log
 
 # Datasheet plots and results table from a signoff run of quorx.toml (BUILD is its build folder).
 plots:

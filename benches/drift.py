@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import oscmeas
 from oscmeas import EN_RISE, MID_CODE, TARGET_MHZ, TOP_CODE, MeasureError
@@ -8,6 +9,7 @@ from oscmeas import EN_RISE, MID_CODE, TARGET_MHZ, TOP_CODE, MeasureError
 GRID_TEMPS = (-40, 27, 125)
 GRID_VDDS = (1.08, 1.2, 1.32)
 SEARCH_RUNS = 7
+WORKERS = 2
 
 
 def options(arguments=None):
@@ -105,15 +107,23 @@ def main(arguments=None):
     trim_mhz = found[code]
 
     # SUPPLY AND TEMPERATURE
+    # The eight points away from the trim point are independent runs, taken two at a time.
+    points = [(temp, vdd) for temp in GRID_TEMPS for vdd in GRID_VDDS]
+    away = [(temp, vdd) for temp, vdd in points if not (math.isclose(vdd, corner.vdd) and math.isclose(temp, corner.temp))]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {point: pool.submit(run_code, corner, settings, code, point[1], point[0], f"drift_{point_label(*point)}")
+                for point in away}
+        try:
+            results = {point: run.result() for point, run in runs.items()}
+        except MeasureError:
+            for run in runs.values():
+                run.cancel()
+            raise
     grid, rows = {}, []
-    for temp in GRID_TEMPS:
-        for vdd in GRID_VDDS:
-            if math.isclose(vdd, corner.vdd) and math.isclose(temp, corner.temp):
-                mhz, duty = trim_mhz, duties[code]
-            else:
-                mhz, duty = run_code(corner, settings, code, vdd, temp, f"drift_{point_label(temp, vdd)}")
-            grid[temp, vdd] = mhz
-            rows.append(f"{temp:g},{vdd:g},{code},{mhz:.6f},{100 * (mhz / trim_mhz - 1):.4f},{duty:.3f}\n")
+    for temp, vdd in points:
+        mhz, duty = results.get((temp, vdd), (trim_mhz, duties[code]))
+        grid[temp, vdd] = mhz
+        rows.append(f"{temp:g},{vdd:g},{code},{mhz:.6f},{100 * (mhz / trim_mhz - 1):.4f},{duty:.3f}\n")
 
     with open(corner.folder / "drift.csv", "w") as table:
         table.write("temp_c,vdd_v,code,freq_mhz,deviation_pct,core_duty_pct\n")

@@ -1,3 +1,4 @@
+import argparse
 import bisect
 import os
 import re
@@ -167,11 +168,10 @@ def model_periods(table, points, folder):
 
 
 # FIGURES
-def figures(checks, table_grid, trims, runs):
+def check_figures(checks):
     """checks maps each check point to its (model, transistor) Clocks. Errors are signed per point."""
     period_errors = {f"period_err_{run_name(point)}_pct": 100 * (modelled.period / simulated.period - 1)
                      for point, (modelled, simulated) in checks.items()}
-    nominal = table_grid[NOMINAL]
     return {
         "period_error_pct": max(abs(error) for error in period_errors.values()),
         **period_errors,
@@ -179,6 +179,13 @@ def figures(checks, table_grid, trims, runs):
         "startup_error_pct": max(abs(100 * (modelled.startup / simulated.startup - 1)) for modelled, simulated in checks.values()),
         "first_period_error_pct": max(abs(100 * (mine - theirs)) for modelled, simulated in checks.values()
                                       for mine, theirs in zip(modelled.first, simulated.first)),
+    }
+
+
+def figures(checks, table_grid, trims, runs):
+    nominal = table_grid[NOMINAL]
+    return {
+        **check_figures(checks),
         "table_period_ns": nominal.period * 1e9,
         "table_spread_pct": max(abs(100 * (clock.period / nominal.period - 1)) for clock in table_grid.values()),
         "table_duty_pct": nominal.duty,
@@ -190,11 +197,33 @@ def figures(checks, table_grid, trims, runs):
     }
 
 
-def main():
+def options(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the model's table at one corner and check the model against the transistors.")
+    parser.add_argument("--tables", type=Path,
+                        help="check the committed table CORNER.tbl in this folder, from the project's root, "
+                             "at the check points only, in place of writing a new one")
+    return parser.parse_args(arguments)
+
+
+def check_committed(corner, table):
+    """The model with a committed table against transistor runs at the check points."""
+    if not table.is_file():
+        raise MeasureError(f"there is no table {table}")
+    clocks = transistor_clocks(corner, list(CHECKS))
+    binary = compile_model(table, corner.folder)
+    checks = {point: (model_clock(binary, point), clocks[point]) for point in CHECKS}
+    return {**check_figures(checks), "runs": len(clocks)}
+
+
+def main(arguments=None):
+    settings = options(arguments)
     corner = oscmeas.corner_from_environment()
     corner_name = os.environ.get("SIGNOFF_CORNER")
     if not corner_name:
         raise MeasureError("SIGNOFF_CORNER is not set")
+    if settings.tables:
+        oscmeas.print_figures(check_committed(corner, ROOT / settings.tables / f"{corner_name}.tbl"))
+        return
 
     # TRANSISTORS
     grid_points = [(vdd, temp, MID_CODE) for temp in GRID_TEMPS for vdd in GRID_VDDS]

@@ -16,8 +16,7 @@ TRIM_BITS = 7
 EN_RISE = 100e-9
 CORE = "xdut.trig"     # the 32 MHz core, one rising edge a core period
 EDGE = 200e-12
-SKEW = 5e-12  # trim bit to bit
-CODE_CHANGE = EDGE + (TRIM_BITS - 1) * SKEW
+SKEW = 5e-12   # trim bit to bit, so no two pin edges share a breakpoint
 
 LOG_ERROR = re.compile(r"^[ \t]*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|interrupted due to error",
                        re.IGNORECASE | re.MULTILINE)
@@ -92,28 +91,93 @@ def dc_trim(code):
     return lines
 
 
-def swept_trim(codes, changes):
-    """PWL trim sources that apply codes[k] from changes[k] on, with 200 ps edges.
+LONG_HOLD_BELOW = 32   # codes below this hold for three core periods in a sequenced sweep, the rest for two
+TAIL_EDGES = 4         # core edges from the last change to SWEEP_DONE
 
-    Each bit switches SKEW later than the bit below it. Where several sources share
-    a breakpoint, ngspice can take a zero-length step there and stop with 'timestep
-    too small'.
+
+def hold_periods(code):
+    """Core periods that a sequenced sweep holds a code for: the last is measured, the others dropped.
+
+    The converter's lag after a change lasts about 300 ns, so the short periods of the low codes
+    are given one more to settle (doc/notes/trim-sweep-settle.md)."""
+    return 3 if code < LONG_HOLD_BELOW else 2
+
+
+def sequenced_trim(direction, go):
+    """Trim pins driven through 1 kOhm by the trim bench's code sequencer, in XSPICE gates.
+
+    From GO on, a synchronous counter clocked by the core node's rising edges steps right after
+    an edge, once the code has been held for hold_periods(code) core periods. Two flops count the
+    edges since the last step (E1 after one, E2 after two); a code from 32 steps on E1, a lower
+    one on E2. Count bit i toggles on a step where the bits below it are all 1. The count
+    saturates at 127, and SWEEP_DONE rises on the TAIL_EDGES-th edge after the last step. Bit i
+    switches SKEW later than the bit below it, with 200 ps pin edges. The downward sweep takes
+    the pins through an inverting bridge, so its code is 127 less the count, and a code below
+    32 is a count above 95.
     """
-    lines = []
-    for bit in reversed(range(TRIM_BITS)):
-        points = [f"0 {bit_level(codes[0], bit)}"]
-        for previous, code, time in zip(codes, codes[1:], changes[1:]):
-            if bit_level(previous, bit) != bit_level(code, bit):
-                begin = time + bit * SKEW
-                points += [f"{spice_time(begin)} {bit_level(previous, bit)}", f"{spice_time(begin + EDGE)} {bit_level(code, bit)}"]
-        lines.append(f"vtrim{bit} trim{bit}_drive 0 pwl(")
-        lines += [f"+ {' '.join(points[index:index + 8])}" for index in range(0, len(points), 8)]
-        lines += ["+ )", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
+    if direction not in ("up", "down"):
+        raise MeasureError(f"there is no sweep direction {direction!r}")
+    if LONG_HOLD_BELOW != 32:
+        raise MeasureError("the sequencer decodes a long hold from count bits 5 and 6, for codes below 32 only")
+    bits = range(TRIM_BITS)
+    msb_first = list(reversed(bits))
+    pins, long_gate = ("sweep_down", "sweep_gate") if direction == "down" else ("sweep_up", "sweep_nor")
+    lines = [
+        f"vsweep_go sweep_go 0 pwl(0 0 {spice_time(go)} 0 {spice_time(go + EDGE)} {{vdd}})",
+        f"asweep_in [{CORE} sweep_go] [sweep_clk sweep_go_d] sweep_in",
+        # COUNT ENABLE: GO and not yet 127
+        f"asweep_full [{' '.join(f'sweep_b{bit}' for bit in bits)}] sweep_full sweep_gate",
+        "asweep_open sweep_full sweep_open sweep_not",
+        "asweep_en [sweep_go_d sweep_open] sweep_t sweep_gate",
+        # HOLD: E1 and E2 count the edges since the last step; a code below 32 waits for E2
+        f"asweep_long [sweep_b5 sweep_b6] sweep_long {long_gate}",
+        "asweep_short sweep_long sweep_short sweep_not",
+        "asweep_idle [sweep_e1 sweep_e2] sweep_idle sweep_nor",
+        "asweep_e1n [sweep_t sweep_idle] sweep_e1_next sweep_gate",
+        "asweep_e2n [sweep_t sweep_e1 sweep_long] sweep_e2_next sweep_gate",
+        "asweep_e1 sweep_e1_next sweep_clk null null sweep_e1 sweep_e1_b sweep_flop",
+        "asweep_e2 sweep_e2_next sweep_clk null null sweep_e2 sweep_e2_b sweep_flop",
+        "asweep_e1s [sweep_e1 sweep_short] sweep_e1_short sweep_gate",
+        "asweep_due [sweep_e1_short sweep_e2] sweep_due sweep_or",
+        "asweep_c0 [sweep_t sweep_due] sweep_carry0 sweep_gate",
+    ]
+    for bit in bits:
+        if bit:
+            lines.append(f"asweep_c{bit} [sweep_carry{bit - 1} sweep_b{bit - 1}] sweep_carry{bit} sweep_gate")
+        lines += [
+            f"asweep_x{bit} [sweep_b{bit} sweep_carry{bit}] sweep_b{bit}_next sweep_xor",
+            f"asweep_b{bit} sweep_b{bit}_next sweep_clk null null sweep_b{bit} sweep_b{bit}_b sweep_flop{bit}",
+        ]
+    # DONE: the last code held for TAIL_EDGES edges
+    tail = ["sweep_full"] + [f"sweep_s{index}" for index in range(1, TAIL_EDGES)] + ["sweep_done_d"]
+    lines += [f"asweep_s{index} {before} sweep_clk null null {after} sweep_s{index}_b sweep_flop"
+              for index, (before, after) in enumerate(zip(tail, tail[1:]), 1)]
+    lines += [
+        # PINS
+        f"asweep_pins [{' '.join(f'sweep_b{bit}' for bit in msb_first)}] [{' '.join(f'trim{bit}_drive' for bit in msb_first)}] {pins}",
+        "asweep_done [sweep_done_d] [sweep_done] sweep_up",
+        *[f"rtrim{bit} trim{bit}_drive trim{bit} 1k" for bit in msb_first],
+        ".model sweep_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model sweep_gate d_and(rise_delay=1p fall_delay=1p)",
+        ".model sweep_or d_or(rise_delay=1p fall_delay=1p)",
+        ".model sweep_nor d_nor(rise_delay=1p fall_delay=1p)",
+        ".model sweep_not d_inverter(rise_delay=1p fall_delay=1p)",
+        ".model sweep_xor d_xor(rise_delay=1p fall_delay=1p)",
+        ".model sweep_flop d_dff(clk_delay=1p rise_delay=1p fall_delay=1p ic=0)",
+        *[f".model sweep_flop{bit} d_dff(clk_delay=1p rise_delay={spice_time(1e-12 + bit * SKEW)} "
+          f"fall_delay={spice_time(1e-12 + bit * SKEW)} ic=0)" for bit in bits],
+        f".model sweep_up dac_bridge(out_low=0 out_high={{vdd}} t_rise={spice_time(EDGE)} t_fall={spice_time(EDGE)})",
+        f".model sweep_down dac_bridge(out_low={{vdd}} out_high=0 t_rise={spice_time(EDGE)} t_fall={spice_time(EDGE)})",
+    ]
     return lines
 
 
-def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="clk"):
-    """Write a transient deck that saves one node with wrdata. Returns the data file."""
+def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="clk", control=()):
+    """Write a transient deck that saves one node, or a list of nodes, with wrdata. Returns the data file.
+
+    control holds .control lines that come before the transient (a stop condition)."""
+    nodes = [node] if isinstance(node, str) else list(node)
+    vectors = " ".join(f"v({name})" for name in nodes)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise MeasureError("PDK_ROOT is not set, so the standard cells cannot be found")
@@ -134,13 +198,14 @@ def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="cl
         "* TRIM INPUTS",
         *trim,
         "",
-        f".save v({node})",
+        f".save {vectors}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        *control,
         f"tran {spice_time(max_step)} {spice_time(stop)} 0 {spice_time(max_step)}",
-        f"wrdata {data} v({node})",
+        f"wrdata {data} {vectors}",
         ".endc",
         ".end",
     ]
@@ -176,39 +241,59 @@ def run_ngspice(deck):
 
 def read_wrdata(path, stop, node="clk"):
     """Times and values of a one-vector wrdata file, checked to reach the stop time."""
+    times, (values,) = read_columns(path, stop, [node])
+    return times, values
+
+
+def read_columns(path, stop, nodes):
+    """Times and one list of values a node, of a wrdata file of the nodes in order.
+
+    With stop None the file may end anywhere; the caller checks where it ended.
+    """
     if not path.is_file():
         raise MeasureError(f"ngspice wrote no {path}")
     lines = path.read_text(errors="replace").splitlines()
     if not lines:
         raise MeasureError(f"{path} is empty")
-    if lines[0].split() != ["time", f"v({node})"]:
-        raise MeasureError(f"{path} starts with {lines[0].strip()[:60]!r}, not the column names time v({node})")
+    names = ["time", *(f"v({node})" for node in nodes)]
+    if lines[0].split() != names:
+        raise MeasureError(f"{path} starts with {lines[0].strip()[:60]!r}, not the column names {' '.join(names)}")
 
-    times, values = [], []
+    times, columns = [], [[] for _ in nodes]
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
         if not words:
             continue
         try:
-            time, value = (float(word) for word in words)
+            if len(words) != len(names):
+                raise ValueError
+            time, *values = (float(word) for word in words)
         except ValueError:
             raise MeasureError(f"{path} line {number} cannot be read: {line.strip()[:60]!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)) or (times and time < times[-1]):
+        if not all(math.isfinite(value) for value in (time, *values)) or (times and time < times[-1]):
             raise MeasureError(f"{path} line {number} is out of order or not finite: {line.strip()[:60]!r}")
         times.append(time)
-        values.append(value)
+        for column, value in zip(columns, values):
+            column.append(value)
 
     if len(times) < 2:
         raise MeasureError(f"{path} holds no waveform")
-    if times[-1] < stop * (1 - 1e-6):
+    if stop is not None and times[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path} ends at {times[-1] * 1e6:.4f} us, short of the {stop * 1e6:.4f} us asked")
-    return times, values
+    return times, columns
 
 
 def simulate(path, corner, title, trim, stop, max_step, overrides=(), node="clk"):
     data = write_deck(path, corner, title, trim, stop, max_step, overrides, node)
     run_ngspice(path)
     return read_wrdata(data, stop, node)
+
+
+def simulate_columns(path, corner, title, trim, stop, max_step, nodes, control=()):
+    """Several nodes of one run, which may end before stop on a condition in control."""
+    data = write_deck(path, corner, title, trim, stop, max_step, (), nodes, control)
+    run_ngspice(path)
+    return read_columns(data, None, nodes)
 
 
 # WAVEFORM

@@ -17,17 +17,17 @@ def corner_lines(name, process, temp, vdd, passives=None):
     return lines + ["params = {vref = 0.4}"]
 
 
-def command_bench_lines(name, arguments=""):
-    command = f"python3 benches/{name}.py {arguments}".strip()
+def command_bench_lines(name, arguments="", script=None):
+    command = f"python3 benches/{script or name}.py {arguments}".strip()
     return ["", "[[bench]]", f'name = "{name}"', f"command = {json.dumps(command)}", f"cell = {CELLS}", "minutes = 180"]
 
 
-def write(path, corners=(), benches=(), arguments=""):
+def write(path, corners=(), benches=(), arguments="", script=None):
     lines = CONFIG.read_text().splitlines()
     for corner in corners:
         lines += corner_lines(*corner)
     for bench in benches:
-        lines += command_bench_lines(bench, arguments)
+        lines += command_bench_lines(bench, arguments, script)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -38,6 +38,7 @@ if __name__ == "__main__":
     parser.add_argument("path", type=Path)
     parser.add_argument("--bench", action="append", default=[], help="a command bench benches/NAME.py")
     parser.add_argument("--arguments", default="", help="added to each command bench's command line")
+    parser.add_argument("--script", help="benches/SCRIPT.py runs each command bench, in place of benches/NAME.py")
     settings = parser.parse_args()
-    write(settings.path, benches=settings.bench, arguments=settings.arguments)
+    write(settings.path, benches=settings.bench, arguments=settings.arguments, script=settings.script)
     sys.exit(0)

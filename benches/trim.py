@@ -1,46 +1,37 @@
 import argparse
+import bisect
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import oscmeas
-from oscmeas import CODE_CHANGE, EN_RISE, MID_CODE, TOP_CODE, MeasureError
+from oscmeas import CORE, EN_RISE, MID_CODE, TOP_CODE, MeasureError
 
 CODES = list(range(TOP_CODE + 1))
 ORDERS = {"up": CODES, "down": CODES[::-1]}
+LSB = "trim0"          # the pin that toggles at every code change
+DONE = "sweep_done"    # rises one core edge after the last code's measured period
+# The longest core period of the drawn core's sweeps is 1.16 times the expected one (slow);
+# the transient stops on DONE, and only a sweep that runs longer than this stops on time.
+GUARD = 1.5
 
 
 def options(arguments=None):
     parser = argparse.ArgumentParser(description="Sweep every trim code of Quorx, upwards and downwards, in two transients.")
-    # A code change disturbs the core period that follows it by up to 2% (the code switches'
-    # gates kick N1's source), so one period is dropped. What is left is the converter's lag
-    # behind its new resistor, which biases an upward sweep towards the code below and a
-    # downward sweep towards the code above (doc/notes/trim-sweep-settle.md).
-    parser.add_argument("--settle", type=int, default=1, help="core periods dropped after the first edge that follows a change")
-    parser.add_argument("--measure", type=int, default=1, help="core periods measured at each code")
+    # The bench's sequencer (oscmeas.sequenced_trim) changes the code right after a rising
+    # edge of the core node, once the code has been held for two core periods, or three below
+    # code 32. The first period carries the change (the code switches' gates kick N1's source)
+    # and is dropped with any other but the last, which is measured. What is left is the
+    # converter's lag behind its new resistor, which biases an upward sweep towards the code
+    # below and a downward sweep towards the code above (doc/notes/trim-sweep-settle.md).
     parser.add_argument("--startup-us", type=float, default=1.0, help="time allowed from EN to the first code")
-    # The longest core period of the drawn core's sweeps is 1.16 times the expected one (slow).
-    parser.add_argument("--margin", type=float, default=1.25, help="longest core period over the expected one")
     # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
     parser.add_argument("--max-step-ps", type=float, default=300.0)
     return parser.parse_args(arguments)
 
 
-def schedule(codes, settle, measure, margin, start):
-    """Change time and analysis window of each code, in the order given, in core periods.
-
-    The partial period that a change cuts is never measured, because each window
-    counts from the first core edge after the change.
-
-    The first code is applied from time zero and measured after start-up. Every
-    later window opens when its trim pins have settled and closes at the next change.
-    """
-    changes, windows, time = [], [], start
-    for index, code in enumerate(codes):
-        length = (settle + measure + 1) * margin * oscmeas.expected_period(code) / 2
-        changes.append(time if index else 0.0)
-        windows.append((time + CODE_CHANGE if index else time, time + length))
-        time += length
-    return changes, windows
+def guard_time(go):
+    """Latest stop: the sweep at GUARD times the expected core periods after GO."""
+    return go + GUARD * sum(oscmeas.hold_periods(code) * oscmeas.expected_period(code) / 2 for code in CODES) + 0.2e-6
 
 
 def figures(frequencies):
@@ -56,23 +47,60 @@ def figures(frequencies):
     }
 
 
-def sweep_order(corner, settings, direction):
-    """CLK frequency of each code, indexed by code, from one transient that takes the codes in one order."""
-    codes = ORDERS[direction]
-    start = EN_RISE + settings.startup_us * 1e-6
-    changes, windows = schedule(codes, settings.settle, settings.measure, settings.margin, start)
-    stop = windows[-1][1]
-    times, values = oscmeas.simulate(corner.folder / f"trim_{direction}.sp", corner, f"Quorx trim sweep, codes {direction}",
-                                     oscmeas.swept_trim(codes, changes), stop, settings.max_step_ps * 1e-12,
-                                     node=oscmeas.CORE)
+def code_changes(times, lsb, vdd):
+    """Times at which the LSB pin passed half the supply, either way."""
+    return sorted(oscmeas.crossings(times, lsb, vdd / 2, 0.1 * vdd) +
+                  oscmeas.crossings(times, lsb, vdd / 2, 0.1 * vdd, rising=False))
 
-    # PER CODE
-    rises = oscmeas.rising_edges(times, values, corner.vdd)
+
+def read_sweep(times, core, lsb, done, go, vdd, direction):
+    """CLK frequency of each code, indexed by code, from one sequenced transient.
+
+    Code k of the order holds from its change (GO for the first) to the next change, for
+    hold_periods(code) core periods, and the last of them is measured: the period that ends on
+    the rising edge right before the next change, or, for the last code, the hold_periods-th
+    period after its change. Between two changes there must be exactly hold_periods rising
+    edges, and each change must follow a rising edge by less than a tenth of a core period, as
+    the sequencer makes them. The first code follows start-up, so only its last period counts.
+    """
+    codes = ORDERS[direction]
+    rises = oscmeas.rising_edges(times, core, vdd)
+    changes = code_changes(times, lsb, vdd)
+
+    first_end = changes[0] if changes else times[-1]
+    first = oscmeas.window_edges(rises, go, first_end, 0, 1, f"code {codes[0]} ({direction})")
+    if done[-1] < vdd / 2:
+        raise MeasureError(f"the {direction} sweep ends at {times[-1] * 1e6:.4f} us, short of the end of the sweep "
+                           f"({DONE} never rose)")
+    if len(changes) != len(codes) - 1:
+        raise MeasureError(f"the {direction} sweep changed the code {len(changes)} times, not {len(codes) - 1}")
+
     frequencies = [0.0] * len(CODES)
-    for code, (begin, end) in zip(codes, windows):
-        edges = oscmeas.window_edges(rises, begin, end, settings.settle, settings.measure, f"code {code} ({direction})")
+    before_first = bisect.bisect_left(rises, first_end)
+    frequencies[codes[0]] = oscmeas.frequency_mhz(rises[before_first - 2:before_first]) / 2
+    ends = changes[1:] + [times[-1]]
+    for index, (code, begin, end) in enumerate(zip(codes[1:], changes, ends), 1):
+        label = f"code {code} ({direction})"
+        hold = oscmeas.hold_periods(code)
+        edges = oscmeas.window_edges(rises, begin, end, hold - 2, 1, label)
+        inside = bisect.bisect_left(rises, end) - bisect.bisect_left(rises, begin)
+        if index < len(codes) - 1 and inside != hold:
+            raise MeasureError(f"{label}: {inside} rising edges between its change and the next, not {hold}")
+        previous = bisect.bisect_right(rises, begin) - 1
+        if previous < 0 or begin - rises[previous] > 0.1 * (edges[1] - edges[0]):
+            raise MeasureError(f"{label}: the change at {begin * 1e6:.4f} us does not follow a core edge")
         frequencies[code] = oscmeas.frequency_mhz(edges) / 2
     return frequencies
+
+
+def sweep_order(corner, settings, direction):
+    """CLK frequency of each code, indexed by code, from one transient that takes the codes in one order."""
+    go = EN_RISE + settings.startup_us * 1e-6
+    times, (core, lsb, done) = oscmeas.simulate_columns(
+        corner.folder / f"trim_{direction}.sp", corner, f"Quorx trim sweep, codes {direction}",
+        oscmeas.sequenced_trim(direction, go), guard_time(go), settings.max_step_ps * 1e-12,
+        [CORE, LSB, DONE], [f"stop when v({DONE}) > {corner.vdd / 2:g}"])
+    return read_sweep(times, core, lsb, done, go, corner.vdd, direction)
 
 
 def combine(up, down):

@@ -33,8 +33,8 @@ def bench_environment(tmp_path):
     }
 
 
-def run_bench(name, environment):
-    return subprocess.run([sys.executable, f"benches/{name}.py"], cwd=ROOT, env=environment,
+def run_bench(name, environment, arguments=()):
+    return subprocess.run([sys.executable, f"benches/{name}.py", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 

@@ -35,7 +35,8 @@ def test_trim_sweep_matches_clock_model(bench_environment, tmp_path):
 
 def test_trim_sweep_cancels_a_lag(bench_environment, tmp_path):
     # The converter model carries 0.3 * 0.7 of the step from the previous code into the measured
-    # period (one period dropped): an upward sweep reads high, a downward one low.
+    # period (one period dropped), 0.3 * 0.49 below code 32 (two dropped): an upward sweep reads
+    # high, a downward one low.
     done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5", "FAKE_LAG": "0.3"})
     assert done.returncode == 0, done.stderr
 
@@ -43,7 +44,7 @@ def test_trim_sweep_cancels_a_lag(bench_environment, tmp_path):
     rows = [[float(word) for word in row.split(",")] for row in (tmp_path / "trim.csv").read_text().splitlines()[1:]]
     for code, mhz, up, down in rows[1:-1]:
         code = int(code)
-        lag = 0.21 * (expected[code - 1] / expected[code] - 1)
+        lag = 0.3 * 0.7 ** (oscmeas.hold_periods(code) - 1) * (expected[code - 1] / expected[code] - 1)
         assert up / expected[code] - 1 == pytest.approx(lag, rel=0.05)
         assert down / expected[code] - 1 == pytest.approx(-lag, rel=0.05)
         assert mhz == pytest.approx(expected[code], rel=1e-5)

@@ -226,6 +226,31 @@ def test_bench_reports_an_error_of_known_size(bench_environment, bow, worst):
     assert figures["period_error_pct"] == pytest.approx(abs(expected[worst]), abs=1e-4)
 
 
+def test_bench_checks_a_committed_table(bench_environment, tmp_path):
+    # The committed table describes a 16 MHz part; the transistors (the fake) run at 16.5 MHz,
+    # so the model reads about 3% long at both check points, by a known amount at each.
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    (tables / "tt.tbl").write_text(TABLE.read_text())
+    done = run_bench("model", bench_environment, ["--tables", str(tables)])
+    assert done.returncode == 0, done.stderr
+    figures = read_figures(done.stdout)
+
+    expected = [100 * (table_period(*point) / fake_period(*point) - 1) for point in model.CHECKS]
+    assert [figures[name] for name in CHECK_FIGURES] == pytest.approx(expected, abs=1e-4)
+    assert all(2.0 < error < 4.5 for error in expected) and expected[0] != pytest.approx(expected[1], abs=0.05)
+    assert figures["period_error_pct"] == pytest.approx(max(expected), abs=1e-4)
+    assert figures["runs"] == 2 and len(list(tmp_path.glob("*.sp"))) == 2
+    assert not (tmp_path / "tt.tbl").exists()
+
+
+def test_bench_without_its_committed_table_fails(bench_environment, tmp_path):
+    done = run_bench("model", bench_environment, ["--tables", str(tmp_path)])
+
+    assert done.returncode != 0 and done.stdout == ""
+    assert done.stderr.strip() == f"model: there is no table {tmp_path / 'tt.tbl'}"
+
+
 @pytest.mark.parametrize("tools, message", [
     ({"QUORX_IVERILOG": "/nonexistent/iverilog"}, "cannot start /nonexistent/iverilog"),
     ({"QUORX_IVERILOG": "false"}, "iverilog failed"),

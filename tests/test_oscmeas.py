@@ -88,29 +88,136 @@ def test_trim_bit_order():
     assert len(oscmeas.dc_trim(0)) == 14
 
 
-def test_swept_trim_edges():
-    lines = oscmeas.swept_trim([0, 1, 2, 3], [0.0, 1e-6, 2e-6, 3e-6])
-    bit0 = lines[lines.index("vtrim0 trim0_drive 0 pwl(") + 1]
-    bit1 = lines[lines.index("vtrim1 trim1_drive 0 pwl(") + 1]
+def test_sequenced_trim_lines():
+    up, down = oscmeas.sequenced_trim("up", 1.1e-6), oscmeas.sequenced_trim("down", 1.1e-6)
 
-    assert bit0 == "+ 0 0 1000.0000n 0 1000.2000n {vdd} 2000.0000n {vdd} 2000.2000n 0 3000.0000n 0 3000.2000n {vdd}"
-    assert bit1 == "+ 0 0 2000.0050n 0 2000.2050n {vdd}"
-    assert lines[lines.index("vtrim6 trim6_drive 0 pwl(") + 1] == "+ 0 0"
+    assert up[0] == "vsweep_go sweep_go 0 pwl(0 0 1100.0000n 0 1100.2000n {vdd})"
+    assert up[1] == "asweep_in [xdut.trig sweep_go] [sweep_clk sweep_go_d] sweep_in"
+    # A step is due on the first edge after a change (E1) from code 32, on the second (E2) below;
+    # below 32 is a count under 32 upwards (NOR of bits 5 and 6) and above 95 downwards (AND).
+    assert "asweep_c0 [sweep_t sweep_due] sweep_carry0 sweep_gate" in up
+    assert "asweep_long [sweep_b5 sweep_b6] sweep_long sweep_nor" in up
+    assert "asweep_long [sweep_b5 sweep_b6] sweep_long sweep_gate" in down
+    assert "asweep_e2n [sweep_t sweep_e1 sweep_long] sweep_e2_next sweep_gate" in up
+    assert "asweep_s4 sweep_s3 sweep_clk null null sweep_done_d sweep_s4_b sweep_flop" in up
+    # Bit i toggles on a step where every bit below it is 1.
+    assert "asweep_c3 [sweep_carry2 sweep_b2] sweep_carry3 sweep_gate" in up
+    assert "asweep_x3 [sweep_b3 sweep_carry3] sweep_b3_next sweep_xor" in up
+    assert "asweep_full [sweep_b0 sweep_b1 sweep_b2 sweep_b3 sweep_b4 sweep_b5 sweep_b6] sweep_full sweep_gate" in up
+    # Each count bit drives the trim pin of its weight; the downward sweep inverts them.
+    pins = next(line for line in up if line.startswith("asweep_pins "))
+    assert pins == ("asweep_pins [sweep_b6 sweep_b5 sweep_b4 sweep_b3 sweep_b2 sweep_b1 sweep_b0] "
+                    "[trim6_drive trim5_drive trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive] sweep_up")
+    assert next(line for line in down if line.startswith("asweep_pins ")).endswith("] sweep_down")
+    assert "rtrim0 trim0_drive trim0 1k" in up and "rtrim6 trim6_drive trim6 1k" in up
+    assert ".model sweep_down dac_bridge(out_low={vdd} out_high=0 t_rise=0.2000n t_fall=0.2000n)" in up
+    assert ".model sweep_flop6 d_dff(clk_delay=1p rise_delay=0.0310n fall_delay=0.0310n ic=0)" in up
+    with pytest.raises(MeasureError, match="no sweep direction 'sideways'"):
+        oscmeas.sequenced_trim("sideways", 1e-6)
+
+
+def sequenced_waveform(period, direction, go=1e-6, vdd=1.2, changes_after=1e-9, last=None, skip_done=False):
+    """Core, LSB pin and DONE of a sequenced sweep whose core period at each code is period(code)."""
+    codes = trim.ORDERS[direction][:last]
+    times, core, lsb, done = [], [], [], []
+    time, index, pending, tail, finished = go - 0.5 * period(codes[0]), 0, 0, 0, False
+
+    def sample(moment, core_level):
+        times.append(moment)
+        core.append(core_level)
+        lsb.append(vdd * (codes[index] & 1))
+        done.append(vdd if finished else 0.0)
+
+    sample(0.0, 0.0)
+    while not finished:
+        changed = False
+        if time >= go:
+            if index == len(codes) - 1:
+                tail += 1
+                finished = tail == 4 and not skip_done
+            elif pending + 1 == oscmeas.hold_periods(codes[index]):
+                pending, changed = 0, True
+            else:
+                pending += 1
+        sample(time - 10e-12, 0.0)
+        sample(time + 10e-12, vdd)
+        if changed:
+            sample(time + changes_after - 10e-12, vdd)
+            index += 1
+            sample(time + changes_after + 10e-12, vdd)
+        length = period(codes[index])
+        sample(time + length / 2, vdd)
+        sample(time + length / 2 + 20e-12, 0.0)
+        time += length
+        if tail == 4:
+            break
+    sample(time - 10e-12, 0.0)
+    return times, core, lsb, done
 
 
 @pytest.mark.parametrize("direction", ["up", "down"])
-def test_sweep_schedule(direction):
-    codes = trim.ORDERS[direction]
-    changes, windows = trim.schedule(codes, 1, 2, 1.3, 2.1e-6)
+def test_sequenced_sweep_reads_each_code(direction):
+    # Core periods of 20 + code/10 ns: code 0 reads 25 MHz on CLK, code 127 reads 15.06 MHz.
+    def period(code):
+        return (20 + code / 10) * 1e-9
 
-    assert changes[0] == 0 and windows[0][0] == 2.1e-6
-    assert all(end == change for (_, end), change in zip(windows, changes[1:]))
-    assert all(begin == change + oscmeas.CODE_CHANGE for (begin, _), change in zip(windows[1:], changes[1:]))
-    length = {code: end - begin for code, (begin, end) in zip(codes, windows)}
-    first, last = codes[0], codes[-1]
-    assert length[first] == pytest.approx(4 * 1.3 * 31.25e-9 * oscmeas.period_factor(first))
-    assert (length[last] + oscmeas.CODE_CHANGE) / length[first] == pytest.approx(
-        oscmeas.period_factor(last) / oscmeas.period_factor(first), rel=1e-6)
+    times, core, lsb, done = sequenced_waveform(period, direction)
+    frequencies = trim.read_sweep(times, core, lsb, done, 1e-6, 1.2, direction)
+
+    assert frequencies == pytest.approx([1e3 / (2 * (20 + code / 10)) for code in range(128)], rel=1e-6)
+    assert frequencies[0] == pytest.approx(25.0) and frequencies[127] == pytest.approx(1e3 / 65.4)
+
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_sequenced_sweep_measures_the_last_period_of_each_hold(direction):
+    # The two periods after a change are 5% long. A code below 32 is held for three periods and
+    # reads true; a higher code is held for two, so its measured period is the second and reads 5% low.
+    state = {"previous": None, "since": 0}
+
+    def period(code):
+        state["since"] = 0 if state["previous"] not in (None, code) else state["since"] + 1
+        state["previous"] = code
+        return 31.25e-9 * (1.05 if state["since"] < 2 and code != trim.ORDERS[direction][0] else 1.0)
+
+    times, core, lsb, done = sequenced_waveform(period, direction)
+    frequencies = trim.read_sweep(times, core, lsb, done, 1e-6, 1.2, direction)
+
+    assert frequencies[:32] == pytest.approx([16.0] * 32)
+    expected = [16.0 / 1.05] * 96
+    if direction == "down":
+        expected[-1] = 16.0  # code 127 is the first of the down sweep, read after start-up
+    assert frequencies[32:] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"last": 100}, "changed the code 99 times, not 127"),
+    ({"skip_done": True}, "short of the end of the sweep"),
+    ({"changes_after": 8e-9}, "does not follow a core edge"),
+])
+def test_sequenced_sweep_refuses_a_broken_sequence(change, message):
+    times, core, lsb, done = sequenced_waveform(lambda code: 31.25e-9, "up", **change)
+    if change.get("skip_done"):
+        times, core, lsb, done = times[:-40], core[:-40], lsb[:-40], done[:-40]
+    with pytest.raises(MeasureError, match=message):
+        trim.read_sweep(times, core, lsb, done, 1e-6, 1.2, "up")
+
+
+def test_sequenced_sweep_without_a_clock_fails():
+    times, flat = [0.0, 5e-6], [0.0, 0.0]
+    with pytest.raises(MeasureError, match="code 0 \\(up\\): 0 rising edges"):
+        trim.read_sweep(times, flat, flat, flat, 1e-6, 1.2, "up")
+
+
+def test_guard_time_covers_a_slow_sweep():
+    expected = sum((3 if code < 32 else 2) * oscmeas.expected_period(code) / 2 for code in range(128))
+    assert trim.guard_time(1.1e-6) == pytest.approx(1.1e-6 + 1.5 * expected + 0.2e-6)
+    # Two core periods a code are one CLK period, 128 of them about 8 us at 16 MHz, and the
+    # 32 lowest codes hold for a third.
+    assert 8.0e-6 < expected < 9.0e-6
+
+
+def test_hold_periods():
+    assert [oscmeas.hold_periods(code) for code in (0, 1, 31, 32, 64, 127)] == [3, 3, 3, 2, 2, 2]
 
 
 def test_sweep_orders_cover_every_code_once():

@@ -30,10 +30,11 @@ def test_combined_sweep_agrees_where_each_order_lags(bench_environment, tmp_path
     best = min(range(128), key=lambda code: abs(model_mhz(code) - 16))
     assert figures["chosen_code"] == best
     assert figures["worst_error_pct"] < 1e-3
-    # The measured period carries 0.3 * 0.7 of the step from the code before it: the upward
-    # reading is fast and the downward one slow, each by about 0.21 of a step of 0.8 to 1.3%.
-    assert 0.15 < figures["up_error_pct"] < 0.3
-    assert -0.3 < figures["down_error_pct"] < -0.15
+    # The measured period carries 0.3 * 0.7 of the step from the code before it (0.3 * 0.49
+    # below code 32, held a period longer): the upward reading is fast and the downward one slow,
+    # each by 0.15 to 0.21 of a step of 0.8 to 1.3%.
+    assert 0.1 < figures["up_error_pct"] < 0.3
+    assert -0.3 < figures["down_error_pct"] < -0.1
     codes = {best, 32, 64, 96, figures["step_code"], figures["step_code"] + 1}
     assert len(list(tmp_path.glob("single_code*.sp"))) == len(codes)
     assert figures["settled_step_pct"] == pytest.approx(figures["swept_step_pct"], abs=1e-3)

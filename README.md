@@ -172,7 +172,7 @@ make crossings       # block benches and osc at ten crossings of process, supply
 make trim-check      # the trim sweep against settled single-code runs, every corner
                      # (TABLES=build/signoff/quorx/spec/trim/{corner}_*/trim.csv takes the sweeps of a run of the same commit)
 make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samples
-make model           # the model bench at the five corners, tables copied to model/tables/
+make model           # the model bench in full at the five corners, writing the tables, copied to model/tables/
 make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from a run's build folder
 ```
 
@@ -182,17 +182,18 @@ make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from
 |---|---|---|
 | osc | deck from EN at code 64, CLK read by `benches/osc_post.py` | freq_mhz, duty_pct, swing_pct, startup_us, first_period_pct, settle_us, selfbias_start_us, idd_ua, vbp_ripple_mv |
 | powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, run until READY has risen and 0.6 us of settled clock follows, read by `benches/powerup_post.py` | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us, ready_us, ready_clk_edges, ready_margin_us, ready_error_pct, ready_edges_en_low |
-| trim | `benches/trim.py`, all 128 codes upwards in one transient and downwards in another, run side by side on the core node, one core period dropped and one measured after each change, each code read as the mean of its two periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
+| trim | `benches/trim.py`, all 128 codes upwards in one transient and downwards in another, run side by side. A sequencer in XSPICE gates, clocked by the core node, changes the code right after a core edge, so each code holds for two core periods, three below code 32: the first carries the change and is dropped, the last is measured. The run stops when the last code has been measured, and each code is read as the mean of its two periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
 | drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
 | loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
 | trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
 | rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C, each trigger on its own converter and mirror | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, RUN and RUNB loaded by the gates they drive in the other blocks, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
-| model (outside CI, `make model`) | `benches/model.py`: transistor runs at code 64 on a grid of 1.08, 1.2 and 1.32 V by -40, 27 and 125 C and at codes 0, 32 and 127 at 1.2 V and 27 C write the corner's table; transistors and the model in Icarus then run at 1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20 | period_error_pct, each point's error, duty, start-up and first-period errors, the table's figures |
+| model | `benches/model.py --tables model/tables`: the model in Icarus with the committed table of the corner against transistor runs at 1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20, off the table's grid and codes | period_error_pct, each point's error, duty, start-up and first-period errors |
+| model in full (outside CI, `make model`) | `benches/model.py`: transistor runs at code 64 on a grid of 1.08, 1.2 and 1.32 V by -40, 27 and 125 C and at codes 0, 32 and 127 at 1.2 V and 27 C write the corner's table, then the same check as the model bench | as above, and the table's figures |
 | logic | `benches/logic.py`: the self-checking bench `benches/quorx_ready_tb.sv` around the model with the tt table, and the reset test `benches/quorx_ready_reset_tb.sv` | checks, failures, unknown_outputs |
 | flow | `flow/flow.py`: quorx_ready through the stock OpenROAD flow, slow and fast Liberty corners with a 5% derate | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations, areas |
 
-The trim, drift and trim-check commands and the post scripts share `benches/oscmeas.py`. Their tests in `tests/` run them against a fake ngspice (`tests/cases/fake_ngspice.py`) with a clock of known frequency, with a converter lag that biases an upward and a downward sweep in opposite directions, and against missing, empty, garbled and failed simulator output. The start-up and first-period measures have their own tests with clocks of known periods.
+The trim, drift and trim-check commands and the post scripts share `benches/oscmeas.py`. Their tests in `tests/` run them against a fake ngspice (`tests/cases/fake_ngspice.py`) with a clock of known frequency, which follows the trim sequencer's holds, with a converter lag that biases an upward and a downward sweep in opposite directions, and against missing, empty, garbled and failed simulator output. The sweep's reader has its own tests on sequenced waveforms of known periods, with the change's period stretched, and with a sequence cut short, without DONE or with a change that does not follow an edge. The start-up and first-period measures have their own tests with clocks of known periods.
 
 The trig bench's delay is the time that the real ramp runs past the static threshold, from its overshoot and its slope, so it is negative where the comparator trips before VCAP reaches the static V_H.
 

@@ -38,11 +38,11 @@ The bench writes the table, and `#` starts a comment line.
 
 There are nine point lines, ordered by temperature and then by supply, on a full grid (1.08, 1.2 and 1.32 V by -40, 27 and 125 C). There are at least two trim lines with rising codes (0, 32, 64 and 127 from the bench). The settled period is the mean of two CLK periods that begin 0.9 us after EN at code 64, or later in proportion to the expected period at other codes.
 
-To write a table, run `signoff sim signoff/quorx.toml model --corner C --samples 0 --out DIR`, which leaves `DIR/spec/model/C/C.tbl`, and copy it to `model/tables/`.
+`make model` writes the tables of the five corners with the model bench in full (`benches/model.py`, 14 transistor runs a corner) and copies them to `model/tables/`. The tables there were written by it on commit a881dbd; the circuit has not changed since.
 
 ## Accuracy
 
-The model bench simulates the transistors at two points that are off the table in supply, temperature and code (1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20), runs the model there from the table it has just written, and measures both settled periods in the same window. The row model_period allows 2%.
+The model bench simulates the transistors at two points that are off the table in supply, temperature and code (1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20), runs the model there from the table, and measures both settled periods in the same window. The row model_period allows 2%. In CI the bench takes the committed table of each corner (`benches/model.py --tables model/tables`), so it judges the tables that ship with the model against the circuit as it is, and a circuit change that moves the period fails the row until `make model` is run again. `make model` runs the same check on the table that it has just written. The figures below are from `make model` on commit a881dbd; the clean-clone CI runs give their own under the datasheet's results.
 
 | Corner | Period error at 1.14 V, -7 C, code 96 | Period error at 1.26 V, 76 C, code 20 | Duty cycle error | Start-up error | First periods error |
 |---|---|---|---|---|---|

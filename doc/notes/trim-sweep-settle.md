@@ -29,3 +29,11 @@ A scratch sweep of codes 0 to 8 at tt (both directions, one period dropped, agai
 | 4 | +0.597% | -0.389% | +0.101% |
 
 The sweep costs twice the CPU time and the same wall time. `make trim-check` compares it with settled runs at every corner; its result is in the README.
+
+## The code changes follow the core edges
+
+To cut the cost of CI (doc/notes/ci-time-limit.md), the sweep's code changes are no longer fixed in time. A counter in XSPICE gates, clocked by the core node, changes the code right after a rising edge once the code has been held for its periods; the period that starts at the change carries the kick and is dropped, and the last period of the hold is measured. Before, the change fell anywhere in a period, that cut period and one whole period were dropped, and the windows carried a margin of 1.25; the measured period began between one and two periods after the change.
+
+With every code held for two periods (one dropped), a sweep took 9.0 us at tt and 9.8 us at slow in place of 16 us, and each core period cost the simulator the same number of time points whether it carried a change or not (358 at tt). `make trim-check` on those sweeps (`TABLES` from `signoff sim trim` at the five corners, commit under test) read the chosen code and codes 32, 64 and 96 within 0.12% of the settled runs at every corner, but missed 0.2% at code 1, where the largest step lies at three corners: 0.212% at tt, 0.297% at slow and 0.229% at fs (0.164% at sf; fast's largest step, 31 to 32, was within 0.12%). The swept largest step read 0.2 to 0.27 points above the settled one there. At code 1 a core period is about 18 ns against the converter's lag of about 300 ns, and the step is the sweep's largest in relative terms, so one period is too short to settle; the mean of the two directions is left 0.1 to 0.3% off.
+
+Fix: a code below 32 is held for three periods, two dropped, so its measured period begins two periods after the change, later than in the fixed-time sweep that met 0.2% (its worst was 0.186%). The codes from 32 keep two periods. A sweep is about 10 us, and its CPU time about 0.65 of the fixed-time sweep's. `make trim-check` on the sweeps of the CI run checks it; its result is in the README.

@@ -1,0 +1,15 @@
+# CI did not finish within its 120 minutes
+
+The clean-clone CI run of commit c27f6d9 was stopped by CI's limit of 7200 s during `signoff run signoff/quorx.toml`, so nothing of it was recorded. The earlier lone run of commit 25859a1 had taken 96.9 minutes and 720.9 CPU-minutes; c27f6d9 added a longer powerup bench (6.8 us in place of 5 us at five corners), the READY logic in every run, the logic and flow benches and two faults.
+
+Cause: the whole-circuit transients of the drawn core cost about 2.7 CPU-minutes a simulated microsecond (a drift run of 1.14 us took 185 s alone), and a CI run held about 310 us of them: trim 160 us (two sweeps of 16 us at each corner), drift 68 us, osc 49 us (35 runs), powerup 34 us. That is about 800 CPU-minutes, 100 minutes on 8 cores even when every core is busy. signoff dispatches the runs row by row: the trim bench at tt, drift at the five corners and the 30 osc samples come first, so the trim benches of the other four corners, the longest single runs, started only when drift had finished, about 45 minutes in.
+
+Tried:
+
+1. The simulator's relative tolerance at 1e-3 in place of 1e-4. A drift run at tt (code 81, 125 C, 1.32 V) took 116 s in place of 185 s, and at three points (27 C and 1.2 V, 125 C and 1.32 V, -40 C and 1.08 V) every period read 0.14% short, the same at all three to 0.001%, so deviations and steps moved by less than 0.01%. At 3e-4 the run took 142 s and read 0.02 to 0.06% short. But the first drift bench run at 1e-3 stopped with "Timestep too small" at 0.751 us (tt, code 65, 27 C, 1.32 V), every time it was run, with READY's d_cosim left out ("trouble with node vref") and with itl4=100. The same deck ran through with vntol=1e-5, abstol=1e-13, chgtol=1e-16, trtol=7 or method=trap, so, as before (doc/notes/simulator-timestep.md), one deck that passes says nothing of the next. The tolerance stays at 1e-4, the setting that several hundred CI runs have passed. ngspice already cuts trtol to 1 for every run that holds an XSPICE device, which every whole-circuit run does since the READY logic was added.
+2. A bench that the trim sweep's code changes follow. The sweep's schedule had been fixed in time, so each code took 3.75 expected core periods (the period that the change cuts, one dropped, one measured, and a margin of 1.25 for a period up to 16% long at slow) and the run had to last for the slowest corner. The trim bench now drives the pins from a synchronous counter in XSPICE gates, clocked by the core node: the code changes right after a core edge once it has been held for two periods (three below code 32, doc/notes/trim-sweep-settle.md), the period that carries the change is dropped and the last is measured, and the run stops when the last code has been measured. A sweep takes about 10 us. A second d_cosim (Icarus) for the sequencer was tried first and cannot run beside READY's: libvvp holds one simulation a process, and ngspice stopped with a segmentation fault.
+3. The model bench in CI on the committed tables. Writing a corner's table takes 12 transistor runs and its check 2 more, about 60 CPU-minutes a corner, which CI cannot hold (doc/design_review.rst row 30). CI now runs the check alone against the table in `model/tables/` (2 runs a corner), and `make model` writes the tables.
+
+4. Drift's eight grid points run two at a time, so its twelve runs at each corner take the time of eight and the trim sweeps of the other corners can start sooner. The CPU time is the same.
+
+Fix: items 2 to 4. The runs and their times are in the README under Run budgets.
