@@ -104,8 +104,8 @@ and drift rows are taken at 27 C and 1.2 V, where the part is trimmed, and drift
 1.32 V at -40, 27 and 125 C. freq_sigma comes from 30 fixed-seed mismatch samples at tt. READY is
 the RTL of ``rtl/quorx_ready.sv``, run in Icarus inside the ngspice runs. The logic and flow rows
 come from Icarus and the OpenROAD flow. The model row compares the real-number model with the
-transistors. Its bench runs outside CI (``make model``), so the table below does not carry it, and
-its figures are in the Model section.
+transistors at two points of each corner off the model's tables. In CI its bench takes the
+committed tables of ``model/tables/``, and ``make model`` writes them (Model section).
 
 .. include:: results.rst
 
@@ -133,7 +133,7 @@ table), and the dots are the transistor runs of the drift bench. The grey band i
 
 .. image:: plots/trim_law.png
 
-CLK against trim code at 27 C and 1.2 V, from the trim bench's sweep (transistors), at each corner whose sweep had finished in the run that ``results.rst`` names (tt only in the present plot).
+CLK against trim code at 27 C and 1.2 V, from the trim bench's sweep (transistors), at each of the five corners, from the run that ``results.rst`` names.
 
 .. image:: plots/startup.png
 
@@ -189,7 +189,7 @@ Model
 
 ``model/quorx.sv`` is a real-number SystemVerilog model with the ports of the IP and the supply
 and temperature as real inputs (model/README.md). It times CLK from a table of its corner in
-``model/tables/``, which the model bench writes from transistor runs of the drawn core, and READY
+``model/tables/``, which ``make model`` writes from transistor runs of the drawn core, and READY
 comes from the same RTL as the silicon. The model bench compares it with the transistors at points
 off the tables in supply, temperature and code (row model_period, at most 2%).
 
@@ -221,6 +221,7 @@ off the tables in supply, temperature and code (row model_period, at most 2%).
      - -0.28%
      - 0.39
 
-These come from ``signoff sim signoff/quorx.toml model`` at each corner on the circuit and benches of
-commit a881dbd, the runs that wrote ``model/tables/``. Transistors and model are compared on the
+These come from the model bench in the clean-clone CI run of commit 4f06673, on the committed
+tables of ``model/tables/``, which ``make model`` wrote on commit a881dbd (the same circuit); those
+runs read the same figures to the digits shown. Transistors and model are compared on the
 settled period, and the start-up is within 0.3 to 3.3% of the transistors at the same points.

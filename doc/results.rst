@@ -1,4 +1,4 @@
-.. Written by doc/plots.py from the logs of the runs that had finished in the signoff run on commit df25ad7, before it had written values.csv; an empty cell had not run.
+.. Written by doc/plots.py from the values.csv of the signoff run on commit 4f06673.
 
 .. list-table::
    :header-rows: 1
@@ -31,34 +31,41 @@
      - 1.741
      - 1.722
      - 0.8576
+   * - freq_sigma
+     - at most 0.03
+     - 0.01204
+     - 
+     - 
+     - 
+     - 
    * - untrimmed_spread (stretch)
      - at least 15.2 and at most 16.8 MHz
      - 16.09
-     - 
-     - 
-     - 
-     - 
+     - 14.62
+     - 17.66
+     - 15.37
+     - 16.65
    * - trim_reach_low
      - at most 16 MHz
-     - 11.43
-     - 
-     - 
-     - 
-     - 
+     - 11.44
+     - 10.27
+     - 12.61
+     - 10.92
+     - 11.82
    * - trim_reach_high
      - at least 16 MHz
      - 28.3
-     - 
-     - 
-     - 
-     - 
+     - 25.49
+     - 30.96
+     - 27.11
+     - 29.26
    * - trim_step
      - at most 2 %
-     - 1.125
-     - 
-     - 
-     - 
-     - 
+     - 1.115
+     - 1.182
+     - 1.296
+     - 1.137
+     - 1.128
    * - oscillates_tt
      - at least 14.4 and at most 17.6 MHz
      - 16.08
@@ -108,6 +115,13 @@
      - 0.004252
      - 0.0796
      - 0.07415
+   * - model_period
+     - at most 2 %
+     - 0.3146
+     - 0.1627
+     - 0.4918
+     - 0.624
+     - 0.3867
    * - logic_failures
      - at most 0
      - 0
@@ -175,16 +189,16 @@
      - at most 0
      - 0
      - 0
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
    * - powerup_startup
      - at most 2 us
      - 0.4976
      - 0.7907
-     - 
-     - 
-     - 
+     - 0.6571
+     - 0.5089
+     - 0.4911
    * - first_period
      - at least 96 %
      - 99.81
@@ -203,34 +217,34 @@
      - at most 10 uA
      - 1.327
      - 0.7726
-     - 
-     - 
-     - 
+     - 8.002
+     - 1.505
+     - 1.316
    * - ready_count
      - at least 34 and at most 34
      - 34
      - 34
-     - 
-     - 
-     - 
+     - 34
+     - 34
+     - 34
    * - ready_after_settle
      - at least 0 us
      - 1.804
      - 2.295
-     - 
-     - 
-     - 
+     - 1.391
+     - 1.954
+     - 1.744
    * - ready_error
      - at most 0.5 %
      - 0.007225
      - 0.003846
-     - 
-     - 
-     - 
+     - 0.008744
+     - 0.003661
+     - 0.008863
    * - ready_quiet_en_low
      - at most 0
      - 0
      - 0
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0

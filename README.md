@@ -70,47 +70,42 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-Every figure in this table comes from the clean-clone run of `.ci/run` on commit 3f0053a (R_P at 47 kOhm, the trigger with series steering pairs and the larger phase drivers, the trim sweep read upwards and downwards), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
+Every figure in this table comes from the clean-clone run of `.ci/run` on commit 4f06673 (the trim sweep on its sequencer, the model bench on the committed tables, the simulator's relative tolerance at 1e-4), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. `doc/results.rst` holds every row at each corner from the same run. Its verdicts and run time are under Run budgets. The commit after it sets the relative tolerance to 3e-4, which reads every period 0.02 to 0.06% shorter (doc/notes/ci-time-limit.md); its CI run was not run here.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | oscillates_tt | 14.4 to 17.6 MHz | 16.08 MHz | tt | met |
 | freq_trimmed | 15.76 to 16.24 MHz | 15.99 MHz at code 65 | tt | met |
-| freq_deviation | within 4% | 1.12% tt, 2.46% slow, 1.74% fast, 1.73% sf, 0.86% fs | all five | met, at least 1.5% of margin at every corner |
+| freq_deviation | within 4% | 1.14% tt, 2.45% slow, 1.74% fast, 1.72% sf, 0.86% fs | all five | met, at least 1.5% of margin at every corner |
 | freq_deviation_2pct (stretch) | within 2% | as above | all five | met except at slow |
 | freq_sigma | below 3% | 1.20% (30 fixed-seed samples) | tt | met |
-| trim_step | at most 2% | 1.12 to 1.25%, no step backwards at any corner (the smallest 0.28%) | all five | met |
-| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.61 MHz and 25.49 to 30.95 MHz | all five | met |
-| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.62 to 17.65 MHz | all five | missed at slow and fast |
+| trim_step | at most 2% | 1.12 to 1.30% | all five | met |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.61 MHz and 25.49 to 30.96 MHz | all five | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.62 to 17.66 MHz | all five | missed at slow and fast |
 | full_swing | at least 90% | 100% | all five | met |
-| duty_cycle | 45 to 55% | 49.96 to 50.00% | all five | met |
+| duty_cycle | 45 to 55% | 49.95 to 50.00% | all five | met |
 | startup | at most 2 us | 0.52 to 0.83 us | all five | met |
-| first_period (own) | at least 96% | 98.41 to 99.97% | all five | met |
+| first_period (own) | at least 96% | 98.39 to 99.97% | all five | met |
 | settle (own) | at most 1 us | 0.62 to 0.83 us | all five | met |
 | selfbias_startup | at most 1 us | 0.004 to 0.108 us | all five | met |
-| supply_current | below 80 uA | 76.97 uA | tt | met, 3.8% margin |
+| supply_current | below 80 uA | 77.16 uA | tt | met, 3.5% margin |
 | converter_pm | at least 55 deg | 67.2 to 83.4 deg | all five | met |
-| clk_quiet_en_low (own) | 0 edges | 0 | all five | met |
-| powerup_startup (own) | at most 2 us | 0.49 to 0.79 us | all five | met |
-| en_low_current (own) | at most 10 uA | 0.77 to 8.00 uA, the most at fast (leakage at 125 C) | all five | met |
-| last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
-| rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
-
-The clean-clone run of `.ci/run` on commit df25ad7, which puts the READY logic into every run, had finished drift, osc, loop, div, rs, the trim bench at tt, logic and flow when this README was last written, and read the same figures as above to the digits shown except supply_current 77.16 uA (the READY logic's clock input, 10 fF at 16 MHz, adds 0.19 uA), freq_deviation 1.14% tt, 2.45% slow and 1.72% sf, and first_period 98.39% at fast. doc/results.rst holds its figures at each corner. The READY logic, the model, the logic bench and the flow are new on commit a881dbd. Their figures come from `signoff sim` runs of each bench on the circuit and benches of that commit. The model bench takes about 60 CPU-minutes a corner, so it runs outside CI (`make model`), and model_period stays in `signoff/pending` for CI:
-
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| model_period | at most 2% | 0.31% tt, 0.16% slow, 0.49% fast, 0.62% sf, 0.39% fs | all five | met outside CI, pending in CI |
+| model_period | at most 2% | 0.31% tt, 0.16% slow, 0.49% fast, 0.62% sf, 0.39% fs | all five | met |
 | logic_checks, logic_failures | at least 10 checks, no failure | 33 checks, 0 failures (tt table) | no corner | met |
 | logic_unknown | no unknown output | 0 | no corner | met |
 | flow_setup, flow_hold | slack not negative | 14.03 ns setup (slow Liberty), 0.126 ns hold (fast Liberty), 5% derate | the flow's slow and fast | met |
 | flow_drc, flow_antenna | no violation | 0 and 0 | routed layout | met |
-| ready_count (own) | 34 CLK edges | 34 | tt | met |
-| ready_after_settle (own) | READY after settling | 1.80 us after | tt | met |
-| ready_error (own) | at most 0.5% | 0.007% | tt | met |
-| ready_quiet_en_low (own) | no READY edge with EN low | 0 | tt | met |
+| clk_quiet_en_low (own) | 0 edges | 0 | all five | met |
+| powerup_startup (own) | at most 2 us | 0.49 to 0.79 us | all five | met |
+| en_low_current (own) | at most 10 uA | 0.77 to 8.00 uA, the most at fast (leakage at 125 C) | all five | met |
+| ready_count (own) | 34 CLK edges | 34 | all five | met |
+| ready_after_settle (own) | READY after settling | 1.39 to 2.30 us after, the least at fast | all five | met |
+| ready_error (own) | at most 0.5% | 0.004 to 0.009% | all five | met |
+| ready_quiet_en_low (own) | no READY edge with EN low | 0 | all five | met |
+| last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
+| rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
 
-The READY rows at tt come from `signoff sim powerup --corner tt`, READY 2.55 us after EN. The clean-clone run of df25ad7 read the same at tt and, at slow, 34 edges, READY 2.30 us after the clock settled and 0.004% error; its other corners had not finished. The model bench's tables for the five corners are in `model/tables/`, from the same runs.
+The model row checks the committed tables of `model/tables/` (written by `make model` on commit a881dbd, the same circuit) against transistor runs at two points of each corner off the tables. The earlier clean-clone run of commit 3f0053a, with the fixed-time trim sweep, read the same figures to the digits shown except trim_step (1.12 to 1.25%), supply_current (76.97 uA, before the READY logic's clock input), freq_deviation (1.12% tt, 2.46% slow, 1.73% sf) and first_period at fast (98.41%).
 
 The clean-clone run on commit b3a5ecf, the same circuit with the trim sweep read upwards only, gave the same figures, to the digits shown, for every row that does not come from the trim sweep (freq_sigma read 1.21% there) and read freq_trimmed 16.00 MHz, 0.4 to 0.6% above settled runs (doc/notes/trim-sweep-settle.md). The one before it (commit cd439d3, before the redraw) missed freq_deviation at slow (4.92%) and trim_step at every corner (3.29 to 8.25%); doc/notes/phase-buffer-supply.md and doc/notes/small-bit-steering.md give the causes and the runs behind the fixes.
 
@@ -139,6 +134,15 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 `make drift-mismatch` ran on commit 758a41f (the drawn core as above, the same circuit as the CI run of the table): drift at the fast corner with 10 fixed-seed mismatch samples, each trimmed at 27 C and 1.2 V (codes 76 to 81, 15.93 to 16.03 MHz). The worst deviation of the ten samples was 1.32 to 3.02% (sigma 0.45%), against 1.74% without mismatch. The worst sample (6) read -3.02% at -40 C and 1.08 V, which leaves 0.98% of margin on the 4% row in that sample. The samples spread most at -40 C (sigma 0.58 to 0.66%) and at 125 C (0.38 to 0.51%) and least at 27 C (0.09 to 0.12%), as a mismatch that tilts the period against temperature would make them; design review row 17 names one such term, the PTAT share's mismatch, whose fix is not built (`signoff/pending`). Which devices carry the spread was not run.
 
 ### Trim sweep against settled runs
+
+The trim bench now takes its code changes from a sequencer clocked by the core (doc/notes/trim-sweep-settle.md). `make trim-check` ran on the sweeps of `signoff sim trim` at the five corners with every code held two core periods: the chosen code and codes 32, 64 and 96 were within 0.12% of the settled runs at every corner, but code 1 missed 0.2% at tt (0.212%), slow (0.297%) and fs (0.229%), within it at sf (0.164%) and fast (largest step at 31 to 32, within 0.12%). Codes below 32 now hold three periods. The trim-check target's commands, run at tt and slow on the sweeps of the clean-clone CI run of commit 4f06673 (`--table` on that run's trim.csv), read every code within 0.2%:
+
+| Corner | Chosen code | Worst error, mean of both directions | Upward alone | Downward alone | Largest step, swept and settled |
+|---|---|---|---|---|---|
+| tt | 65 | 0.120% (code 4) | +0.62% | -0.41% | 1.10% and 0.99% (code 4 to 5) |
+| slow | 51 | 0.125% (code 4) | +0.67% | -0.45% | 1.17% and 1.07% (code 4 to 5) |
+
+The check of that sweep at fast, sf and fs was not run. The table below is the earlier one, of the fixed-time sweep.
 
 `make trim-check TABLES=...` ran on commit 2793aa0, the same circuit and benches as 3f0053a, with the sweep tables of the CI run of 3f0053a above (the commands of the target, corner by corner as each table was written): at each corner, settled single-code runs at 27 C and 1.2 V (16 core periods after 1.5 us) at the chosen code, codes 32, 64 and 96 and both codes of the sweep's largest step, against the sweep's readings of those codes. Every reading is within 0.2% of its settled run:
 
@@ -185,7 +189,7 @@ make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from
 | trim | `benches/trim.py`, all 128 codes upwards in one transient and downwards in another, run side by side. A sequencer in XSPICE gates, clocked by the core node, changes the code right after a core edge, so each code holds for two core periods, three below code 32: the first carries the change and is dropped, the last is measured. The run stops when the last code has been measured, and each code is read as the mean of its two periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
 | drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
 | loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
-| trig | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
+| trig (no row uses it, so `signoff run` leaves it out; `signoff sim` and `make crossings` run it) | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
 | rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C, each trigger on its own converter and mirror | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, RUN and RUNB loaded by the gates they drive in the other blocks, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
 | model | `benches/model.py --tables model/tables`: the model in Icarus with the committed table of the corner against transistor runs at 1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20, off the table's grid and codes | period_error_pct, each point's error, duty, start-up and first-period errors |
@@ -199,7 +203,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The clean-clone run of `.ci/run` on commit 25859a1, with nothing else on the machine, took 96.9 minutes of wall time and 720.9 CPU-minutes. The trim bench runs two transients side by side and takes about an hour a corner, drift 39 to 50 minutes a corner, and osc runs 35 times (30 mismatch samples). signoff runs at most eight simulations at once, so the trim benches of four corners start only when drift has finished. Commit df25ad7 adds the READY logic to every run, lengthens the powerup bench from 5 to 6.8 us, and adds the logic and flow benches (about a minute each) and two faults. Its clean-clone run was still going when these figures were written. The model bench takes about 60 CPU-minutes a corner, and with it the run would need about 1050 CPU-minutes, which 8 cores cannot finish within 120 minutes, so it runs outside CI (`make model`). `.ci/run` prints the wall and CPU time of its run on its last line.
+CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 2.7 CPU-minutes a simulated microsecond alone, and more when every core is busy. The clean-clone run of commit c27f6d9 did not finish within CI's limit (doc/notes/ci-time-limit.md). Commit 4f06673 runs the trim sweep on a sequencer clocked by the core (about 10 us a sweep in place of 16 us), drift's grid two runs at a time and the model bench on the committed tables. Its clean-clone run took 128.0 minutes of wall time and 838.5 CPU-minutes, 117.8 minutes of it in signoff's spec check of `signoff/quorx.toml`, with every row met as before, model_period in CI, the three faults caught and the three cell configurations passed (SIGNOFF OPEN on quorx.toml for rs_ratio_drift alone, which `signoff/pending` lists). Its last 35 minutes shared the machine with other runs, so the wall time is high by some minutes; it is over CI's limit either way. The trim sweeps took about 58 minutes each on the full machine, drift's 58 runs 4.7 minutes each and osc's 35 runs 5.7 minutes each, and signoff starts the sweeps of four corners only once drift and the 30 osc samples are under way, because it dispatches its runs in the order of the rows. The next commit sets the simulator's relative tolerance to 3e-4, about 1.3 times faster; 39 drift decks of that run ran through at 3e-4 without a timestep failure. Its CI run was not run here. The full model bench (`make model`, 14 runs a corner) stays outside CI. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 

@@ -6,10 +6,13 @@ Cause: the whole-circuit transients of the drawn core cost about 2.7 CPU-minutes
 
 Tried:
 
-1. The simulator's relative tolerance at 1e-3 in place of 1e-4. A drift run at tt (code 81, 125 C, 1.32 V) took 116 s in place of 185 s, and at three points (27 C and 1.2 V, 125 C and 1.32 V, -40 C and 1.08 V) every period read 0.14% short, the same at all three to 0.001%, so deviations and steps moved by less than 0.01%. At 3e-4 the run took 142 s and read 0.02 to 0.06% short. But the first drift bench run at 1e-3 stopped with "Timestep too small" at 0.751 us (tt, code 65, 27 C, 1.32 V), every time it was run, with READY's d_cosim left out ("trouble with node vref") and with itl4=100. The same deck ran through with vntol=1e-5, abstol=1e-13, chgtol=1e-16, trtol=7 or method=trap, so, as before (doc/notes/simulator-timestep.md), one deck that passes says nothing of the next. The tolerance stays at 1e-4, the setting that several hundred CI runs have passed. ngspice already cuts trtol to 1 for every run that holds an XSPICE device, which every whole-circuit run does since the READY logic was added.
+1. The simulator's relative tolerance. At 1e-3 in place of 1e-4, a drift run at tt (code 81, 125 C, 1.32 V) took 116 s in place of 185 s, and at three points (27 C and 1.2 V, 125 C and 1.32 V, -40 C and 1.08 V) every period read 0.14% short, the same at all three to 0.001%, so deviations and steps moved by less than 0.01%. But the first drift bench run at 1e-3 stopped with "Timestep too small" at 0.751 us (tt, code 65, 27 C, 1.32 V), every time it was run, with READY's d_cosim left out ("trouble with node vref") and with itl4=100. The same deck ran through with vntol=1e-5, abstol=1e-13, chgtol=1e-16, trtol=7, method=trap or reltol=3e-4, so, as before (doc/notes/simulator-timestep.md), one deck that passes says nothing of the next. At 3e-4 the runs took 142, 150 and 137 s in place of 180, 186 and 186 s at the three points and read 0.057, 0.064 and 0.016% short. ngspice already cuts trtol to 1 for every run that holds an XSPICE device, which every whole-circuit run does since the READY logic was added.
 2. A bench that the trim sweep's code changes follow. The sweep's schedule had been fixed in time, so each code took 3.75 expected core periods (the period that the change cuts, one dropped, one measured, and a margin of 1.25 for a period up to 16% long at slow) and the run had to last for the slowest corner. The trim bench now drives the pins from a synchronous counter in XSPICE gates, clocked by the core node: the code changes right after a core edge once it has been held for two periods (three below code 32, doc/notes/trim-sweep-settle.md), the period that carries the change is dropped and the last is measured, and the run stops when the last code has been measured. A sweep takes about 10 us. A second d_cosim (Icarus) for the sequencer was tried first and cannot run beside READY's: libvvp holds one simulation a process, and ngspice stopped with a segmentation fault.
 3. The model bench in CI on the committed tables. Writing a corner's table takes 12 transistor runs and its check 2 more, about 60 CPU-minutes a corner, which CI cannot hold (doc/design_review.rst row 30). CI now runs the check alone against the table in `model/tables/` (2 runs a corner), and `make model` writes the tables.
 
 4. Drift's eight grid points run two at a time, so its twelve runs at each corner take the time of eight and the trim sweeps of the other corners can start sooner. The CPU time is the same.
 
-Fix: items 2 to 4. The runs and their times are in the README under Run budgets.
+Result: the clean-clone run of `.ci/run` on commit 4f06673 (items 2 to 4, relative tolerance 1e-4) met every row that it met before, with model_period now in CI (0.16 to 0.62%), caught its three faults and passed the three cell configurations, and took 128.0 minutes of wall time and 838.5 CPU-minutes, 117.8 minutes of it in signoff's spec check of quorx.toml and 6.7 in its faults. Its last 35 minutes shared the machine with reruns of 39 of its drift decks at 3e-4 and a trim check, which slowed it. Every trim sweep took about 58 minutes on the full machine, drift's 58 runs 4.7 minutes each and osc's 35 runs 5.7 minutes each.
+
+Fix: items 2 to 4, and the relative tolerance at 3e-4 (item 1), which the 39 drift decks of that run (the five corners, search and grid points) ran through without a timestep failure. That is far short of the several hundred runs behind 1e-4, so a timestep failure in CI stays possible; signoff/pending keeps timestep_cause open. The run of the commit with 3e-4 was not run here.
+
