@@ -203,7 +203,7 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 2.7 CPU-minutes a simulated microsecond alone, and more when every core is busy. The clean-clone run of commit c27f6d9 did not finish within CI's limit (doc/notes/ci-time-limit.md). Commit 4f06673 runs the trim sweep on a sequencer clocked by the core (about 10 us a sweep in place of 16 us), drift's grid two runs at a time and the model bench on the committed tables. Its clean-clone run took 128.0 minutes of wall time and 838.5 CPU-minutes, 117.8 minutes of it in signoff's spec check of `signoff/quorx.toml`, with every row met as before, model_period in CI, the three faults caught and the three cell configurations passed (SIGNOFF OPEN on quorx.toml for rs_ratio_drift alone, which `signoff/pending` lists). Its last 35 minutes shared the machine with other runs, so the wall time is high by some minutes; it is over CI's limit either way. The trim sweeps took about 58 minutes each on the full machine, drift's 58 runs 4.7 minutes each and osc's 35 runs 5.7 minutes each, and signoff starts the sweeps of four corners only once drift and the 30 osc samples are under way, because it dispatches its runs in the order of the rows. The next commit sets the simulator's relative tolerance to 3e-4, about 1.3 times faster; 39 drift decks of that run ran through at 3e-4 without a timestep failure. Its CI run was not run here. The full model bench (`make model`, 14 runs a corner) stays outside CI. `.ci/run` prints the wall and CPU time of its run on its last line.
+CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 2.7 CPU-minutes a simulated microsecond alone, and more when every core is busy. The clean-clone run of commit c27f6d9 did not finish within CI's limit (doc/notes/ci-time-limit.md). Commit 4f06673 runs the trim sweep on a sequencer clocked by the core (about 10 us a sweep in place of 16 us), drift's grid two runs at a time and the model bench on the committed tables. Its clean-clone run took 128.0 minutes of wall time and 838.5 CPU-minutes, 117.8 minutes of it in signoff's spec check of `signoff/quorx.toml`, with every row met as before, model_period in CI, the three faults caught and the three cell configurations passed (SIGNOFF OPEN on quorx.toml for rs_ratio_drift alone, which `signoff/pending` lists). Its last 35 minutes shared the machine with other runs, so the wall time is high by some minutes; it is over CI's limit either way. The trim sweeps took about 58 minutes each on the full machine, drift's 58 runs 4.7 minutes each and osc's 35 runs 5.7 minutes each, and signoff starts the sweeps of four corners only once drift and the 30 osc samples are under way, because it dispatches its runs in the order of the rows. The next commit sets the simulator's relative tolerance to 3e-4, about 1.3 times faster; 39 drift decks of that run ran through at 3e-4 without a timestep failure. Its CI run was not run here. `signoff sim osc` and `signoff sim model` at tt on it read 16.09 MHz, settle 0.63 us, 77.18 uA and first period 99.80% (16.08 MHz, 0.63 us, 77.16 uA and 99.81% at 1e-4), and model_period 0.42% against tables written at 1e-4 (0.31% at 1e-4); osc took 2.6 minutes of wall time with the model bench beside it. The full model bench (`make model`, 14 runs a corner) stays outside CI. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
