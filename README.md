@@ -135,14 +135,17 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 
 ### Trim sweep against settled runs
 
-The trim bench now takes its code changes from a sequencer clocked by the core (doc/notes/trim-sweep-settle.md). `make trim-check` ran on the sweeps of `signoff sim trim` at the five corners with every code held two core periods: the chosen code and codes 32, 64 and 96 were within 0.12% of the settled runs at every corner, but code 1 missed 0.2% at tt (0.212%), slow (0.297%) and fs (0.229%), within it at sf (0.164%) and fast (largest step at 31 to 32, within 0.12%). Codes below 32 now hold three periods. The trim-check target's commands, run at tt and slow on the sweeps of the clean-clone CI run of commit 4f06673 (`--table` on that run's trim.csv), read every code within 0.2%:
+The trim bench now takes its code changes from a sequencer clocked by the core (doc/notes/trim-sweep-settle.md). `make trim-check` ran on the sweeps of `signoff sim trim` at the five corners with every code held two core periods: the chosen code and codes 32, 64 and 96 were within 0.12% of the settled runs at every corner, but code 1 missed 0.2% at tt (0.212%), slow (0.297%) and fs (0.229%), within it at sf (0.164%) and fast (largest step at 31 to 32, within 0.12%). Codes below 32 now hold three periods. The trim-check target's commands, run at the five corners on the sweeps of the clean-clone CI run of commit 4f06673 (`--table` on that run's trim.csv, relative tolerance 1e-4 as in that run), read every code within 0.2%:
 
 | Corner | Chosen code | Worst error, mean of both directions | Upward alone | Downward alone | Largest step, swept and settled |
 |---|---|---|---|---|---|
 | tt | 65 | 0.120% (code 4) | +0.62% | -0.41% | 1.10% and 0.99% (code 4 to 5) |
 | slow | 51 | 0.125% (code 4) | +0.67% | -0.45% | 1.17% and 1.07% (code 4 to 5) |
+| fast | 80 | 0.105% (code 32) | +0.47% | -0.26% | 1.28% and 1.37% (code 31 to 32) |
+| sf | 58 | 0.126% (code 4) | +0.54% | -0.33% | 1.12% and 1.02% (code 4 to 5) |
+| fs | 70 | 0.156% (code 4) | +0.73% | -0.47% | 1.12% and 0.98% (code 4 to 5) |
 
-The check of that sweep at fast, sf and fs was not run. The table below is the earlier one, of the fixed-time sweep.
+The table below is the earlier one, of the fixed-time sweep.
 
 `make trim-check TABLES=...` ran on commit 2793aa0, the same circuit and benches as 3f0053a, with the sweep tables of the CI run of 3f0053a above (the commands of the target, corner by corner as each table was written): at each corner, settled single-code runs at 27 C and 1.2 V (16 core periods after 1.5 us) at the chosen code, codes 32, 64 and 96 and both codes of the sweep's largest step, against the sweep's readings of those codes. Every reading is within 0.2% of its settled run:
 
