@@ -9,7 +9,7 @@ from oscmeas import CORE, EN_RISE, MID_CODE, TOP_CODE, MeasureError
 CODES = list(range(TOP_CODE + 1))
 ORDERS = {"up": CODES, "down": CODES[::-1]}
 LSB = "trim0"          # the pin that toggles at every code change
-DONE = "sweep_done"    # rises one core edge after the last code's measured period
+DONE = "sweep_done"    # rises on the fourth core edge after the last change, after the last code's measured period
 # The longest core period of the drawn core's sweeps is 1.16 times the expected one (slow);
 # the transient stops on DONE, and only a sweep that runs longer than this stops on time.
 GUARD = 1.5
