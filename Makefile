@@ -6,7 +6,7 @@ LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/quorx_*.p
 CORNERS := tt slow fast sf fs
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: osc test unit signoff layout rtl crossings trim-check drift-mismatch model plots
+.PHONY: osc test unit signoff layout rtl crossings trim-sweep trim-check drift-mismatch model plots
 
 # Whole oscillator at the typical corner
 osc: layout rtl
@@ -24,7 +24,19 @@ signoff: layout rtl
 	done; exit $$status
 
 # READY logic for the mixed-signal runs
-rtl: build/rtl/quorx_ready.vvp build/rtl/quorx_ready.sp
+# The gate-level netlist gives READY's supply current to the osc and powerup benches. It is
+# synthesised to the kit's typical cells without the flow's clock tree and wiring.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+rtl: build/rtl/quorx_ready.vvp build/rtl/quorx_ready.sp build/rtl/quorx_ready_gates.spice
+
+build/rtl/quorx_ready_gates.v: rtl/quorx_ready.sv
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -p "read_slang $<; synth -top quorx_ready -flatten; \
+		dfflibmap -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+		abc -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean; write_verilog -noattr $@"
+
+build/rtl/quorx_ready_gates.spice: build/rtl/quorx_ready_gates.v benches/ready_gates.py
+	python3 benches/ready_gates.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 build/rtl/quorx_ready.vvp: rtl/quorx_ready.sv benches/quorx_ready_cosim.sv
 	mkdir -p $(@D)
@@ -36,8 +48,10 @@ build/rtl/quorx_ready.sp: benches/quorx_ready_cosim.sp.in build/rtl/quorx_ready.
 # Drawn cells
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.py | build
-	klayout -zz -r $< -rd out=$@
+# The kit's PCell library fails when two KLayout processes load it at once, so builds take a lock.
+build/layout/%.gds: layout/%.py
+	mkdir -p $(@D)
+	flock $(@D)/.lock klayout -zz -r $< -rd out=$@
 
 build:
 	mkdir -p build/layout
@@ -46,9 +60,19 @@ build:
 crossings: build
 	python3 benches/crossings.py --jobs 4
 
+# Every code of the trim law at the five corners, swept upwards and downwards on the core's edges.
+# CI's trim bench holds only the codes of the carry steps and of its search.
+trim-sweep: layout rtl
+	python3 benches/scratch.py build/trim_sweep/quorx_trim_sweep.toml --bench trim_sweep --script trim --arguments --all
+	for corner in $(CORNERS); do \
+		signoff sim build/trim_sweep/quorx_trim_sweep.toml trim_sweep --corner $$corner --samples 0 \
+			--at temp=27 --at vdd=1.2 \
+			--out build/trim_sweep/$$corner > build/trim_sweep/$$corner.log 2>&1 & \
+	done; wait; grep -h '^trim_sweep ' build/trim_sweep/*.log
+
 # At 27 C and 1.2 V, where a part is trimmed and where signoff runs the trim bench.
-# TABLES=PATTERN takes each corner's sweep from an earlier trim run on the same commit, as
-# build/signoff/quorx/spec/trim/{corner}_*/trim.csv, and runs only the settled single-code runs.
+# TABLES=PATTERN takes each corner's sweep from an earlier trim-sweep run on the same commit, as
+# build/trim_sweep/{corner}/spec/trim_sweep/*/trim.csv, and runs only the settled single-code runs.
 trim-check: layout rtl
 	python3 benches/scratch.py build/trim_check/quorx_trim_check.toml --bench trim_check \
 		$(if $(TABLES),--arguments "--table '$(TABLES)'")

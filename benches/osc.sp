@@ -2,23 +2,8 @@ Quorx whole oscillator from enable at code 64
 .include $ROOT/ip/quorx.sp
 .include $ROOT/build/rtl/quorx_ready.sp
 .include $ROOT/benches/fixture.inc
+.include $ROOT/benches/trim64.inc
 .param ten=100n
-
-* TRIM INPUTS, CODE 64
-vtrim6 trim6_drive 0 {vdd}
-rtrim6 trim6_drive trim6 1k
-vtrim5 trim5_drive 0 0
-rtrim5 trim5_drive trim5 1k
-vtrim4 trim4_drive 0 0
-rtrim4 trim4_drive trim4 1k
-vtrim3 trim3_drive 0 0
-rtrim3 trim3_drive trim3 1k
-vtrim2 trim2_drive 0 0
-rtrim2 trim2_drive trim2 1k
-vtrim1 trim1_drive 0 0
-rtrim1 trim1_drive trim1 1k
-vtrim0 trim0_drive 0 0
-rtrim0 trim0_drive trim0 1k
 
 .save v(clk) v(xdut.vbp) v(xdut.vr) v(xdut.xtrig.pr) i(vsupply)
 .control
@@ -31,8 +16,8 @@ wrdata ptat.txt v(xdut.xtrig.pr)
 * SUPPLY CURRENT AND CONVERTER
 * The window holds 8 CLK periods at 16 MHz, so the average takes whole cycles.
 meas tran idd_avg avg i(vsupply) from=0.9u to=1.4u
-let idd_ua = -idd_avg*1e6
-echo "idd_ua = $&idd_ua"
+let idd_core_ua = -idd_avg*1e6
+echo "idd_core_ua = $&idd_core_ua"
 meas tran vbp_pp pp v(xdut.vbp) from=0.9u to=1.4u
 let vbp_ripple_mv = vbp_pp*1e3
 echo "vbp_ripple_mv = $&vbp_ripple_mv"

@@ -1,17 +1,24 @@
 """Clock figures of the osc bench, from the CLK waveform that its deck wrote."""
 
+import argparse
 import bisect
 import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ready_current
 from oscmeas import MeasureError, crossings, duty_pct, falling_edges, frequency_mhz, print_figures, read_wrdata, rising_edges
 
 EN_RISE = 100e-9
 STOP = 1.4e-6
+LONG_STOP = 4e-6
 WINDOW = (0.9e-6, STOP)
 SETTLED_PCT = 0.5
+FINE_PCT = 0.05
+END_PERIODS = 4      # CLK periods at the end of a run that give its final period
+CORE_CURRENT = re.compile(r"^idd_core_ua\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def startup_us(times, values, vdd, enable=EN_RISE):
@@ -58,6 +65,22 @@ def first_periods(rises, full_swing, settled, enable=EN_RISE):
     return 100 * shortest / settled, (settle - enable) * 1e6
 
 
+def settle_fine_us(rises, periods=END_PERIODS, band=FINE_PCT, enable=EN_RISE):
+    """Time from EN after which every CLK period is within band % of the mean of the last periods,
+    with that final period."""
+    if len(rises) < periods + 3:
+        raise MeasureError(f"{len(rises)} CLK rising edges, {periods + 3} needed for the fine settling time")
+    final = (rises[-1] - rises[-1 - periods]) / periods
+    settle = rises[0]
+    for begin, end in zip(rises, rises[1:]):
+        if abs((end - begin) / final - 1) * 100 > band:
+            settle = end
+    if settle >= rises[-1 - periods]:
+        raise MeasureError(f"a CLK period among the last {periods} is not within {band}% of their mean, "
+                           "so the clock has not settled in the run")
+    return (settle - enable) * 1e6, final
+
+
 def half_rise_us(times, values, window, enable=EN_RISE):
     """Time from EN at which a signal first reaches half its mean over the window."""
     inside = [value for time, value in zip(times, values) if window[0] <= time <= window[1]]
@@ -84,6 +107,7 @@ def clock_figures(times, values, vdd):
     settled = (edges[-1] - edges[0]) / (len(edges) - 1)
     start = startup_us(times, values, vdd)
     first_period_pct, settle_us = first_periods(rises, EN_RISE + start * 1e-6, settled)
+    fine_us, _ = settle_fine_us(rises)
     return {
         "freq_mhz": frequency_mhz(edges),
         "duty_pct": duty_pct(edges, falls),
@@ -91,17 +115,61 @@ def clock_figures(times, values, vdd):
         "startup_us": start,
         "first_period_pct": first_period_pct,
         "settle_us": settle_us,
+        "settle_fine_us": fine_us,
     }
 
 
+def long_figures(times, values, vdd):
+    """Fine settling against the end of a long run, and how far the osc bench's window reads from it."""
+    rises = rising_edges(times, values, vdd)
+    fine_us, final = settle_fine_us(rises, 2 * END_PERIODS)
+    edges = [time for time in rises if WINDOW[0] <= time <= WINDOW[1]]
+    if len(edges) < 5:
+        raise MeasureError(f"{len(edges)} CLK rising edges between {WINDOW[0] * 1e6} and {WINDOW[1] * 1e6} us, 5 needed")
+    window = (edges[-1] - edges[0]) / (len(edges) - 1)
+    return {
+        "settle_fine_us": fine_us,
+        "final_mhz": 1e-6 / final,
+        "window_shift_pct": 100 * (final / window - 1),
+    }
+
+
+def core_current_ua(log):
+    """The deck's own supply current, which it prints as idd_core_ua."""
+    found = CORE_CURRENT.findall(log.read_text(errors="replace")) if log.is_file() else []
+    if len(found) != 1:
+        raise MeasureError(f"{log} holds idd_core_ua {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"idd_core_ua = {found[0]!r} is not a number") from None
+
+
+def supply_figures(folder, times, values, vdd):
+    """The IP's current: the deck's supply, which carries no load, and the READY gates clocked by
+    this run's CLK over the same window (the deck runs READY as RTL, which draws nothing)."""
+    core = core_current_ua(folder / "run.log")
+    ready = ready_current.current_ua(folder, os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
+                                     ready_current.clock_points(times, values, vdd), EN_RISE, WINDOW)
+    return {"idd_ua": core + ready, "ready_idd_ua": ready}
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--long", action="store_true", help="the long run of osc_long.sp")
+    settings = parser.parse_args()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        if settings.long:
+            times, values = read_wrdata(folder / "clk.txt", LONG_STOP)
+            print_figures(long_figures(times, values, vdd))
+            return 0
         times, values = read_wrdata(folder / "clk.txt", STOP)
         figures = clock_figures(times, values, vdd)
         ptat_times, ptat_values = read_wrdata(folder / "ptat.txt", STOP, "xdut.xtrig.pr")
         figures["selfbias_start_us"] = half_rise_us(ptat_times, ptat_values, WINDOW)
+        figures.update(supply_figures(folder, times, values, vdd))
         print_figures(figures)
     except (KeyError, ValueError) as error:
         print(f"osc_post: bad environment: {error}", file=sys.stderr)

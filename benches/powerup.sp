@@ -32,7 +32,8 @@ rtrim0 trim0_drive trim0 1k
 * CLOCK-TREE AND READY LOADS
 xdut vdd 0 vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk ready quorx
 cready ready 0 10f    ; READY input of the always-on domain and its wire
-xclkbuf clkbuf clk vdd 0 sg13g2_buf_8
+vload load_vdd 0 pwl(0 0 2u {vdd})   ; clock-tree root on its own supply, out of the IP's current
+xclkbuf clkbuf clk load_vdd 0 sg13g2_buf_8
 cwire clk 0 50f
 
 .save v(clk) v(ready) i(vsupply)

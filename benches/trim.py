@@ -1,10 +1,11 @@
 import argparse
 import bisect
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import oscmeas
-from oscmeas import CORE, EN_RISE, MID_CODE, TOP_CODE, MeasureError
+from oscmeas import CORE, EN_RISE, MID_CODE, TOP_CODE, TRIM_BITS, MeasureError
 
 CODES = list(range(TOP_CODE + 1))
 ORDERS = {"up": CODES, "down": CODES[::-1]}
@@ -15,8 +16,25 @@ DONE = "sweep_done"    # rises on the fourth core edge after the last change, af
 GUARD = 1.5
 
 
+# STEP CODES
+# A step is largest where the code's weight changes most, at a carry, and within each carry's class
+# at its lowest or highest code. Both codes of those steps are held until settled.
+STEPS = sorted({(2 ** bit - 1, 2 ** bit) for bit in range(TRIM_BITS)} |
+               {(TOP_CODE - 2 ** bit, TOP_CODE + 1 - 2 ** bit) for bit in range(TRIM_BITS)})
+STEP_RUNS = {"low": sorted({code for step in STEPS for code in step if code <= MID_CODE}),
+             "high": sorted({code for step in STEPS for code in step if code > MID_CODE})}
+SEARCH_SPAN = 2   # codes measured on each side of the code that the step runs predict
+
+
 def options(arguments=None):
-    parser = argparse.ArgumentParser(description="Sweep every trim code of Quorx, upwards and downwards, in two transients.")
+    parser = argparse.ArgumentParser(description="Trim Quorx: the carry steps held until settled and a search "
+                                                 "around the predicted code, or with --all every code of a "
+                                                 "sequenced sweep upwards and downwards.")
+    parser.add_argument("--all", action="store_true", help="every code, in two sequenced transients")
+    # From EN the first code is held for the start-up time and every other for the step hold, longer by
+    # half its natural log for a jump of several codes, because the converter settles exponentially.
+    # The last two core periods before the next change are measured (doc/notes/trim-steps.md).
+    parser.add_argument("--step-hold-us", type=float, default=0.25)
     # The bench's sequencer (oscmeas.sequenced_trim) changes the code right after a rising
     # edge of the core node, once the code has been held for two core periods, or three below
     # code 32. The first period carries the change (the code switches' gates kick N1's source)
@@ -127,11 +145,108 @@ def sweep(corner, settings):
     return combine(up, down), up, down
 
 
+# HELD CODES
+def hold_plan(codes, settings):
+    """(code, start) of each code in order: the first from time zero, the others at their change."""
+    start = EN_RISE + settings.startup_us * 1e-6
+    plan = [(codes[0], 0.0)]
+    for before, code in zip(codes, codes[1:]):
+        plan.append((code, start))
+        start += settings.step_hold_us * 1e-6 * (1 + 0.5 * math.log(abs(code - before)))
+    return plan, start
+
+
+def held_trim(plan):
+    """Trim pins through 1 kOhm, stepped at each change of the plan with 200 ps edges, bit i SKEW later."""
+    lines = []
+    for bit in reversed(range(oscmeas.TRIM_BITS)):
+        points = [f"0 {oscmeas.bit_level(plan[0][0], bit)}"]
+        for (before, _), (code, start) in zip(plan, plan[1:]):
+            if (before ^ code) >> bit & 1:
+                edge = start + bit * oscmeas.SKEW
+                points += [f"{oscmeas.spice_time(edge)} {oscmeas.bit_level(before, bit)}",
+                           f"{oscmeas.spice_time(edge + oscmeas.EDGE)} {oscmeas.bit_level(code, bit)}"]
+        lines += [f"vtrim{bit} trim{bit}_drive 0 pwl({' '.join(points)})", f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
+    return lines
+
+
+def read_holds(times, core, vdd, plan, stop, label):
+    """CLK frequency of each held code, from the last two core periods before its hold ends."""
+    rises = oscmeas.rising_edges(times, core, vdd)
+    ends = [start for _, start in plan[1:]] + [stop]
+    found = {}
+    for (code, start), end in zip(plan, ends):
+        last = bisect.bisect_left(rises, end)
+        first = bisect.bisect_left(rises, max(start, EN_RISE))
+        if last - first < 3:
+            raise MeasureError(f"{label}: code {code}: {last - first} rising edges of the core in its hold, 3 needed")
+        found[code] = oscmeas.frequency_mhz(rises[last - 3:last]) / 2
+    return found
+
+
+def held_run(corner, settings, codes, name):
+    plan, stop = hold_plan(codes, settings)
+    times, values = oscmeas.simulate(corner.folder / f"{name}.sp", corner, f"Quorx trim, codes {codes[0]} to {codes[-1]} held",
+                                     held_trim(plan), stop, settings.max_step_ps * 1e-12, node=CORE)
+    return read_holds(times, values, corner.vdd, plan, stop, name)
+
+
+def predicted_code(found, target=oscmeas.TARGET_MHZ):
+    """The code whose period, linear in code between the measured ones, gives the target."""
+    codes = sorted(found)
+    period = 1 / target
+    for low, high in zip(codes, codes[1:]):
+        first, second = 1 / found[low], 1 / found[high]
+        if min(first, second) <= period <= max(first, second):
+            return oscmeas.clamp_code(low + (period - first) / (second - first) * (high - low))
+    return codes[0] if abs(1 / found[codes[0]] - period) < abs(1 / found[codes[-1]] - period) else codes[-1]
+
+
+def step_figures(found, searched):
+    """Figures of the held runs: the code nearest the target among the searched codes, and the largest step."""
+    code = oscmeas.nearest(searched)
+    if code not in (0, TOP_CODE) and not {code - 1, code + 1} <= set(searched):
+        raise MeasureError(f"code {code} is nearest {oscmeas.TARGET_MHZ:g} MHz but the search holds "
+                           f"codes {min(searched)} to {max(searched)} only")
+    steps = {(low, high): 100 * abs(found[high] - found[low]) / min(found[low], found[high]) for low, high in STEPS}
+    (step_low, _), step_pct = max(steps.items(), key=lambda item: item[1])
+    return {
+        "freq_mhz": searched[code],
+        "code": code,
+        "untrimmed_mhz": found[MID_CODE],
+        "lowest_mhz": min(found.values()),
+        "highest_mhz": max(found.values()),
+        "step_pct": step_pct,
+        "step_code": step_low,
+    }
+
+
+def held_trim_run(corner, settings):
+    """The step codes in two runs side by side, then a run around the predicted code."""
+    with ThreadPoolExecutor(max_workers=len(STEP_RUNS)) as pool:
+        runs = [pool.submit(held_run, corner, settings, codes, f"trim_{name}") for name, codes in STEP_RUNS.items()]
+        found = {}
+        for run in runs:
+            found |= run.result()
+    guess = predicted_code(found)
+    codes = list(range(max(0, guess - SEARCH_SPAN), min(TOP_CODE, guess + SEARCH_SPAN) + 1))
+    searched = held_run(corner, settings, codes, "trim_search")
+    return found, searched
+
+
 def main(arguments=None):
     settings = options(arguments)
     corner = oscmeas.corner_from_environment()
-    frequencies, up, down = sweep(corner, settings)
+    if not settings.all:
+        found, searched = held_trim_run(corner, settings)
+        with open(corner.folder / "trim.csv", "w") as table:
+            table.write("code,freq_mhz,run\n")
+            table.writelines(f"{code},{mhz:.6f},steps\n" for code, mhz in sorted(found.items()))
+            table.writelines(f"{code},{mhz:.6f},search\n" for code, mhz in sorted(searched.items()))
+        oscmeas.print_figures(step_figures(found, searched))
+        return
 
+    frequencies, up, down = sweep(corner, settings)
     with open(corner.folder / "trim.csv", "w") as table:
         table.write("code,freq_mhz,up_mhz,down_mhz\n")
         table.writelines(f"{code},{mhz:.6f},{rising:.6f},{falling:.6f}\n"

@@ -2,6 +2,7 @@ import pytest
 
 from conftest import read_figures, run_bench
 import oscmeas
+import trim
 
 GRID = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.08, 1.2, 1.32)]
 
@@ -11,7 +12,7 @@ def model_mhz(code, f64, vdd=1.2, temp=27, vdd_slope=0.05, temp_slope=-1e-4):
 
 
 def test_trim_sweep_matches_clock_model(bench_environment, tmp_path):
-    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5"})
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5"}, ["--all"])
     assert done.returncode == 0, done.stderr
 
     expected = [model_mhz(code, 16.5) for code in range(128)]
@@ -37,7 +38,7 @@ def test_trim_sweep_cancels_a_lag(bench_environment, tmp_path):
     # The converter model carries 0.3 * 0.7 of the step from the previous code into the measured
     # period (one period dropped), 0.3 * 0.49 below code 32 (two dropped): an upward sweep reads
     # high, a downward one low.
-    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5", "FAKE_LAG": "0.3"})
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5", "FAKE_LAG": "0.3"}, ["--all"])
     assert done.returncode == 0, done.stderr
 
     expected = [model_mhz(code, 16.5) for code in range(128)]
@@ -50,6 +51,63 @@ def test_trim_sweep_cancels_a_lag(bench_environment, tmp_path):
         assert mhz == pytest.approx(expected[code], rel=1e-5)
     assert rows[0][1] == pytest.approx(expected[0], rel=1e-5) and rows[0][2] == rows[0][1]
     assert rows[127][1] == pytest.approx(expected[127], rel=1e-5) and rows[127][3] == rows[127][1]
+
+
+# HELD TRIM CODES
+@pytest.mark.parametrize("f64, bow", [(16.5, 0.0), (13.1, 4e-6), (19.4, -4e-6)])
+def test_held_codes_match_clock_model(bench_environment, tmp_path, f64, bow):
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": str(f64), "FAKE_CODE_BOW": str(bow)})
+    assert done.returncode == 0, done.stderr
+
+    def expected(code):
+        return model_mhz(code, f64) * (1 + bow * (code - 64) ** 2)
+
+    best = min(range(128), key=lambda code: abs(expected(code) - 16))
+    steps = {low: 100 * abs(expected(high) / expected(low) - 1) if expected(high) < expected(low)
+             else 100 * abs(expected(low) / expected(high) - 1) for low, high in trim.STEPS}
+    step_code = max(steps, key=steps.get)
+    figures = read_figures(done.stdout)
+    assert figures["code"] == best
+    assert figures["freq_mhz"] == pytest.approx(expected(best), rel=1e-4)
+    assert figures["untrimmed_mhz"] == pytest.approx(expected(64), rel=1e-4)
+    assert figures["lowest_mhz"] == pytest.approx(min(expected(code) for code in (0, 127)), rel=1e-4)
+    assert figures["highest_mhz"] == pytest.approx(max(expected(code) for code in (0, 127)), rel=1e-4)
+    assert figures["step_code"] == step_code
+    assert figures["step_pct"] == pytest.approx(steps[step_code], rel=0.02)
+
+    rows = [row.split(",") for row in (tmp_path / "trim.csv").read_text().splitlines()]
+    assert rows[0] == ["code", "freq_mhz", "run"]
+    held = {int(code) for code, _, run in rows[1:] if run == "steps"}
+    assert held == {code for step in trim.STEPS for code in step}
+    assert {int(code) for code, _, run in rows[1:] if run == "search"} == set(range(best - 2, best + 3))
+    assert all(float(mhz) == pytest.approx(expected(int(code)), rel=1e-5) for code, mhz, _ in rows[1:])
+
+
+def test_held_codes_outlast_a_lag(bench_environment, tmp_path):
+    # 0.3 of each step carried into the next period and decaying by 0.7 a period: a step hold of
+    # 0.25 us is five to eight core periods, and every reading is within 0.05%.
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5", "FAKE_LAG": "0.3"})
+    assert done.returncode == 0, done.stderr
+    for row in (tmp_path / "trim.csv").read_text().splitlines()[1:]:
+        code, mhz, _ = row.split(",")
+        assert float(mhz) == pytest.approx(model_mhz(int(code), 16.5), rel=5e-4)
+
+
+@pytest.mark.parametrize("found, code", [
+    ({0: 30.0, 64: 17.0, 127: 12.0}, 73),
+    ({127: 12.0, 64: 17.0, 0: 30.0}, 73),
+    ({0: 30.0, 64: 25.0, 127: 20.0}, 127),
+    ({0: 15.0, 64: 12.0, 127: 10.0}, 0),
+])
+def test_predicted_code_interpolates_the_period(found, code):
+    assert trim.predicted_code(found) == code
+
+
+def test_held_codes_need_the_search_to_bracket_the_target():
+    found = {code: 40.0 - code / 10 for step in trim.STEPS for code in step}
+    searched = {60: 16.9, 61: 16.5, 62: 16.2}
+    with pytest.raises(oscmeas.MeasureError, match="search holds codes 60 to 62"):
+        trim.step_figures(found, searched)
 
 
 @pytest.mark.parametrize("f64, vdd_slope, temp_slope", [(16.9, 0.05, -1e-4), (15.2, -0.05, 1e-4)])

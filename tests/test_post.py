@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from oscmeas import MeasureError
 import osc_post
 import powerup_post
@@ -131,21 +131,24 @@ def test_highest_stopped_level_needs_samples():
 
 
 # SCRIPTS
-def run_post(script, folder):
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"}
-    return subprocess.run([sys.executable, f"benches/{script}.py"], cwd=ROOT, env=environment,
+def run_post(script, folder, arguments=(), settings=()):
+    gates = folder / "gates.spice"
+    gates.write_text(".subckt quorx_ready_gates VDD VSS en clk ready\n.ends\n")
+    environment = {name: value for name, value in os.environ.items() if not name.startswith(("SIGNOFF_", "FAKE_"))}
+    environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": "tt",
+                    "PDK_ROOT": str(folder), "QUORX_READY_GATES": str(gates),
+                    "QUORX_NGSPICE": f"{sys.executable} {CASES / 'fake_ready_ngspice.py'}", "FAKE_READY_UA": "3.25", **dict(settings)}
+    return subprocess.run([sys.executable, f"benches/{script}.py", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
 
 def write_clock(path, stop, start, period, vdd=1.2):
     lines = [" time v(clk)"]
-    time = 0.0
-    while time <= stop + 1e-12:
+    for index in range(round(stop / 0.25e-9) + 1):
+        time = index * 0.25e-9
         phase = (time - start) % period
         high = time >= start and phase < period / 2
         lines.append(f" {time:.6e} {vdd if high else 0.0:.6e}")
-        time += 0.25e-9
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -155,15 +158,82 @@ def test_osc_post_needs_the_ptat_waveform(tmp_path):
     assert done.returncode == 1 and "ptat.txt" in done.stderr
 
 
+def write_osc_run(folder, core="idd_core_ua = 72.5"):
+    write_clock(folder / "clk.txt", osc_post.STOP, 0.3e-6, PERIOD)
+    (folder / "ptat.txt").write_text(f" time v(xdut.xtrig.pr)\n 0 0\n 1e-7 0\n 2e-7 0.05\n {osc_post.STOP} 0.05\n")
+    (folder / "run.log").write_text(f"Circuit: Quorx\n{core}\nvbp_ripple_mv = 7.0\n")
+
+
 def test_osc_post_reads_a_known_clock(tmp_path):
-    write_clock(tmp_path / "clk.txt", osc_post.STOP, 0.3e-6, PERIOD)
-    (tmp_path / "ptat.txt").write_text(f" time v(xdut.xtrig.pr)\n 0 0\n 1e-7 0\n 2e-7 0.05\n {osc_post.STOP} 0.05\n")
+    write_osc_run(tmp_path)
     done = run_post("osc_post", tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["freq_mhz"]) == pytest.approx(16.0, rel=1e-3)
     assert float(figures["first_period_pct"]) == pytest.approx(100.0, abs=0.1)
     assert float(figures["selfbias_start_us"]) == pytest.approx(0.05, abs=1e-4)
+    assert float(figures["settle_fine_us"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figures["ready_idd_ua"]) == pytest.approx(3.25)
+    assert float(figures["idd_ua"]) == pytest.approx(75.75)
+
+
+@pytest.mark.parametrize("core, message", [
+    ("", "0 times"),
+    ("idd_core_ua = 70\nidd_core_ua = 71", "2 times"),
+    ("idd_core_ua = 7O.1", "not a number"),
+])
+def test_osc_post_fails_without_the_deck_current(tmp_path, core, message):
+    write_osc_run(tmp_path, core)
+    done = run_post("osc_post", tmp_path)
+    assert done.returncode == 1 and message in done.stderr
+
+
+def test_osc_post_fails_when_the_ready_run_fails(tmp_path):
+    write_osc_run(tmp_path)
+    done = run_post("osc_post", tmp_path, settings={"FAKE_READY_MODE": "error"})
+    assert done.returncode == 1 and "timestep too small" in done.stderr
+
+
+# FINE SETTLING
+@pytest.mark.parametrize("late", [[1.0008 * PERIOD, 0.9997 * PERIOD], [0.9992 * PERIOD, 1.0003 * PERIOD]])
+def test_fine_settling_in_both_orders(late):
+    edges = clock_edges(0.7e-6, [1.01 * PERIOD] + late + [PERIOD] * 6)
+    settle, final = osc_post.settle_fine_us(edges)
+    assert final == pytest.approx(PERIOD)
+    assert settle == pytest.approx((edges[2] - osc_post.EN_RISE) * 1e6)
+
+
+def test_fine_settling_reads_a_double_period():
+    edges = clock_edges(0.7e-6, [2 * PERIOD] * 2 + [PERIOD] * 5)
+    settle, _ = osc_post.settle_fine_us(edges)
+    assert settle == pytest.approx((edges[2] - osc_post.EN_RISE) * 1e6)
+
+
+@pytest.mark.parametrize("edges, message", [
+    (clock_edges(0.7e-6, [PERIOD] * 5), "7 needed"),
+    (clock_edges(0.7e-6, [PERIOD] * 6 + [1.002 * PERIOD]), "has not settled"),
+])
+def test_fine_settling_refuses_short_or_unsettled_runs(edges, message):
+    with pytest.raises(MeasureError, match=message):
+        osc_post.settle_fine_us(edges)
+
+
+def test_long_run_reads_the_window_shift(tmp_path):
+    # 0.1% longer periods from 1.5 us on: the window reads 0.1% short of the end, settled at 1.5 us
+    stretch = 1.001
+    lines, level, switch = [" time v(clk)", " 0 0"], 0.0, 0.3e-6
+    while switch < osc_post.LONG_STOP:
+        lines += [f" {switch - 50e-12:.9e} {level:.6e}", f" {switch + 50e-12:.9e} {1.2 - level:.6e}"]
+        level = 1.2 - level
+        switch += (PERIOD if switch < 1.5e-6 else stretch * PERIOD) / 2
+    lines.append(f" {osc_post.LONG_STOP:.9e} {level:.6e}")
+    (tmp_path / "clk.txt").write_text("\n".join(lines) + "\n")
+    done = run_post("osc_post", tmp_path, ["--long"])
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["window_shift_pct"]) == pytest.approx(0.1, abs=0.005)
+    assert float(figures["final_mhz"]) == pytest.approx(16.0 / stretch, rel=1e-4)
+    assert 1.35 < float(figures["settle_fine_us"]) < 1.5
 
 
 @pytest.mark.parametrize("text", [None, "", " time v(clk)\n 0 0\n 1e-6 junk\n"])
