@@ -18,6 +18,7 @@ WINDOW = (0.9e-6, STOP)
 SETTLED_PCT = 0.5
 FINE_PCT = 0.05
 END_PERIODS = 4      # CLK periods at the end of a run that give its final period
+READY_EDGE = 34      # READY rises on this CLK rising edge from EN
 CORE_CURRENT = re.compile(r"^idd_core_ua\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -146,12 +147,23 @@ def core_current_ua(log):
 
 
 def supply_figures(folder, times, values, vdd):
-    """The IP's current: the deck's supply, which carries no load, and the READY gates clocked by
-    this run's CLK over the same window (the deck runs READY as RTL, which draws nothing)."""
+    """The IP's current: the deck's own supply, which feeds no load, and READY's gates, which the deck
+    runs as RTL that draws nothing. The gates take this run's CLK, repeated past its end with its last
+    period, over the deck's window while they count and over eight periods from two after READY."""
     core = core_current_ua(folder / "run.log")
-    ready = ready_current.current_ua(folder, os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
-                                     ready_current.clock_points(times, values, vdd), EN_RISE, WINDOW)
-    return {"idd_ua": core + ready, "ready_idd_ua": ready}
+    points = ready_current.clock_points(times, values, vdd, rises_to=READY_EDGE + 10)
+    rises = [time for time in ready_current.rising_points(points) if time > EN_RISE]
+    if len(rises) < READY_EDGE + 10:
+        raise MeasureError(f"the READY gates' clock has {len(rises)} rising edges, {READY_EDGE + 10} needed")
+    windows = {"counting": WINDOW, "ready": (rises[READY_EDGE + 1], rises[READY_EDGE + 9])}
+    figures = ready_current.currents_ua(folder, os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
+                                        points, EN_RISE, windows)
+    (counting, counting_level), (ready, ready_level) = figures["counting"], figures["ready"]
+    if counting_level > 1 or ready_level < 99:
+        raise MeasureError(f"READY's gates read {counting_level:.3g}% of VDD while counting and {ready_level:.3g}% "
+                           "after their 34th edge, not low and then high")
+    return {"idd_ua": core + ready, "idd_counting_ua": core + counting, "ready_idd_ua": ready,
+            "ready_counting_idd_ua": counting}
 
 
 def main():
@@ -169,7 +181,9 @@ def main():
         figures = clock_figures(times, values, vdd)
         ptat_times, ptat_values = read_wrdata(folder / "ptat.txt", STOP, "xdut.xtrig.pr")
         figures["selfbias_start_us"] = half_rise_us(ptat_times, ptat_values, WINDOW)
-        figures.update(supply_figures(folder, times, values, vdd))
+        # A mismatch sample serves freq_sigma alone, so the READY gates run for the nominal run only.
+        if not os.environ.get("SIGNOFF_SEED"):
+            figures.update(supply_figures(folder, times, values, vdd))
         print_figures(figures)
     except (KeyError, ValueError) as error:
         print(f"osc_post: bad environment: {error}", file=sys.stderr)

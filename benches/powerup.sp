@@ -46,7 +46,7 @@ wrdata ready.txt v(ready)
 
 * SUPPLY CURRENT WITH EN LOW
 meas tran idd_stopped avg i(vsupply) from=2.5u to=3u
-let idd_en_low_ua = -idd_stopped*1e6
-echo "idd_en_low_ua = $&idd_en_low_ua"
+let idd_en_low_core_ua = -idd_stopped*1e6
+echo "idd_en_low_core_ua = $&idd_en_low_core_ua"
 .endc
 .end

@@ -1,10 +1,12 @@
 """Clock figures of the powerup bench: edges while EN is low, start-up and first periods from EN, then READY."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ready_current
 from oscmeas import MeasureError, print_figures, read_wrdata, rising_edges
 from osc_post import first_periods, startup_us
 
@@ -13,6 +15,8 @@ EN_RISE = 3e-6
 STOP = 6.8e-6
 WINDOW = (6.2e-6, STOP)
 ALIVE_V = 0.3  # supply above which a CLK level counts
+STOPPED = (2.5e-6, 3e-6)   # the deck's window of its EN-low supply current
+STOPPED_CURRENT = re.compile(r"^idd_en_low_core_ua\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def supply(time, vdd):
@@ -87,6 +91,25 @@ def powerup_figures(times, values, vdd):
     }
 
 
+def stopped_current_ua(folder, vdd):
+    """EN-low supply current of the IP: the deck's own supply, and the leakage of READY's gates with EN
+    and CLK low at full supply, which the deck runs as RTL."""
+    log = folder / "run.log"
+    found = STOPPED_CURRENT.findall(log.read_text(errors="replace")) if log.is_file() else []
+    if len(found) != 1:
+        raise MeasureError(f"{log} holds idd_en_low_core_ua {len(found)} times, not once")
+    try:
+        core = float(found[0])
+    except ValueError:
+        raise MeasureError(f"idd_en_low_core_ua = {found[0]!r} is not a number") from None
+    figures = ready_current.currents_ua(folder, os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
+                                        [(0.0, 0.0)], None, {"stopped": (STOPPED[0] - 2e-6, STOPPED[1] - 2e-6)})
+    leakage, level = figures["stopped"]
+    if level > 1:
+        raise MeasureError(f"READY's gates read {level:.3g}% of VDD with EN low")
+    return {"idd_en_low_ua": core + leakage, "ready_en_low_ua": leakage}
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -97,6 +120,7 @@ def main():
         ready_times, ready_values = read_wrdata(folder / "ready.txt", STOP, "ready")
         figures |= ready_figures(rises, ready_times, ready_values, vdd, settled_period(rises))
         figures["ready_margin_us"] = figures["ready_us"] - figures["powerup_settle_us"]
+        figures |= stopped_current_ua(folder, vdd)
         print_figures(figures)
     except (KeyError, ValueError) as error:
         print(f"powerup_post: bad environment: {error}", file=sys.stderr)

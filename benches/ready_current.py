@@ -9,11 +9,11 @@ import oscmeas
 from oscmeas import ROOT, MeasureError, crossings, falling_edges, rising_edges
 
 GATES = Path(os.environ.get("QUORX_READY_GATES", ROOT / "build/rtl/quorx_ready_gates.spice"))
-FIGURE = re.compile(r"^ready_idd_ua\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
-def clock_points(times, values, vdd):
-    """PWL points of a clean copy of CLK: its own edge times, ramps of its own 10 to 90% time.
+def clock_points(times, values, vdd, rises_to=None):
+    """PWL points of a clean copy of CLK: its own edge times, ramps of its own 10 to 90% time, and
+    with rises_to its last whole period repeated until it has that many rising edges.
 
     A copy of every simulated sample would put a breakpoint on each and cost twenty times more.
     """
@@ -25,8 +25,19 @@ def clock_points(times, values, vdd):
     if not spans:
         raise MeasureError("no CLK rising edge passes 10% and 90% of VDD within 2 ns")
     ramp = statistics.median(spans) / 0.8
+    edges = sorted([(time, True) for time in rises] + [(time, False) for time in falls])
+    if rises_to is not None:
+        last = max(index for index, (_, rising) in enumerate(edges) if rising)
+        period = rises[-1] - rises[-2]
+        high_time = next((time for time, rising in edges[last:] if not rising), rises[-1] + period / 2) - rises[-1]
+        edges = edges[:last + 1]
+        rise = rises[-1]
+        for _ in range(rises_to - len(rises)):
+            edges.append((rise + high_time, False))
+            rise += period
+            edges.append((rise, True))
     points = [(0.0, 0.0)]
-    for time, rising in sorted([(time, True) for time in rises] + [(time, False) for time in falls]):
+    for time, rising in edges:
         begin, end = time - ramp / 2, time + ramp / 2
         if begin <= points[-1][0]:
             raise MeasureError(f"CLK edges at {time * 1e6:.4f} us are closer than their ramp")
@@ -34,7 +45,12 @@ def clock_points(times, values, vdd):
     return points
 
 
-def write_deck(path, process, vdd, temp, points, en_rise, stop, window):
+def rising_points(points):
+    """Mid-ramp times of the rising edges of PWL clock points."""
+    return [(begin + end) / 2 for (begin, low), (end, high) in zip(points[1::2], points[2::2]) if high > low]
+
+
+def write_deck(path, process, vdd, temp, points, en_rise, windows):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise MeasureError("PDK_ROOT is not set, so the standard cells cannot be found")
@@ -42,6 +58,15 @@ def write_deck(path, process, vdd, temp, points, en_rise, stop, window):
         raise MeasureError(f"{GATES} is missing (make rtl writes it)")
     kit = Path(pdk) / "ihp-sg13g2"
     clock = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+    stop = max(end for _, end in windows.values())
+    measures = []
+    for name, (begin, end) in windows.items():
+        measures += [f"meas tran {name}_idd avg i(vdd) from={begin:.6e} to={end:.6e}",
+                     f"meas tran {name}_ready avg v(ready) from={begin:.6e} to={end:.6e}",
+                     f"let {name}_idd_ua = -{name}_idd*1e6",
+                     f"let {name}_ready_pct = 100*{name}_ready/{vdd:g}",
+                     f'echo "{name}_idd_ua = $&{name}_idd_ua"',
+                     f'echo "{name}_ready_pct = $&{name}_ready_pct"']
     path.write_text("\n".join([
         "* READY logic current",
         ".control",
@@ -58,34 +83,41 @@ def write_deck(path, process, vdd, temp, points, en_rise, stop, window):
         f"vclk clk 0 pwl({clock})",
         "xready vdd 0 en clk ready quorx_ready_gates",
         "cready ready 0 10f",
+        ".save i(vdd) v(ready)",
         ".control",
         "set num_threads=1",
         f"tran 1n {stop:.6e} 0 2n",
-        f"meas tran ready_idd avg i(vdd) from={window[0]:.6e} to={window[1]:.6e}",
-        "let ready_idd_ua = -ready_idd*1e6",
-        'echo "ready_idd_ua = $&ready_idd_ua"',
+        *measures,
         ".endc",
         ".end",
     ]) + "\n")
 
 
-def current_ua(folder, process, vdd, temp, points, en_rise, window):
-    """Mean supply current of the READY gates over the window, in uA, with CLK on the PWL points
-    and EN rising at en_rise (None holds it low).
+def read_figure(text, name, deck):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{deck}: ngspice printed {name} {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{deck}: {name} = {found[0]!r} is not a number") from None
+
+
+def currents_ua(folder, process, vdd, temp, points, en_rise, windows):
+    """Mean supply current of the READY gates in uA, and READY's mean level in % of VDD, over each
+    named window, with CLK on the PWL points and EN rising at en_rise (None holds it low).
 
     The gates carry no mismatch, which moves their current far less than the converter's
-    mismatch moves the rest.
+    mismatch moves the rest. A current below -1 nA is a sign error and fails.
     """
     deck = Path(folder) / "ready_current.sp"
-    write_deck(deck, process, vdd, temp, points, en_rise, window[1], window)
+    write_deck(deck, process, vdd, temp, points, en_rise, windows)
     oscmeas.run_ngspice(deck)
-    found = FIGURE.findall(deck.with_suffix(".log").read_text(errors="replace"))
-    if len(found) != 1:
-        raise MeasureError(f"{deck.name}: ngspice printed ready_idd_ua {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"{deck.name}: ready_idd_ua = {found[0]!r} is not a number") from None
-    if not 0 < value < 1000:
-        raise MeasureError(f"{deck.name}: ready_idd_ua = {value:g} is not a current that logic draws")
-    return value
+    text = deck.with_suffix(".log").read_text(errors="replace")
+    figures = {}
+    for name in windows:
+        current = read_figure(text, f"{name}_idd_ua", deck.name)
+        if not -1e-3 < current < 1000:
+            raise MeasureError(f"{deck.name}: {name}_idd_ua = {current:g} is not a current that logic draws")
+        figures[name] = (current, read_figure(text, f"{name}_ready_pct", deck.name))
+    return figures

@@ -18,14 +18,21 @@ module quorx_ready #(
   // holds EN low from the start still sees the clear's falling edge and leaves no flop unknown.
   always_comb clear_n = en;
 
+  // CLOCK GATE
+  // Every flop holds once READY is high, so their clock is held high from then on. READY rises
+  // just after a rising CLK edge and clears while EN is low, so the OR gate cannot cut a pulse.
+  logic gated_clk;
+
+  assign gated_clk = clk | ready;
+
   // RESET RELEASE
   // EN's rise reaches the counter through two flops on CLK.
-  always_ff @(posedge clk or negedge clear_n)
+  always_ff @(posedge gated_clk or negedge clear_n)
     if (!clear_n) sync <= '0;
     else          sync <= {sync[0], 1'b1};
 
   // CYCLE COUNT
-  always_ff @(posedge clk or negedge clear_n)
+  always_ff @(posedge gated_clk or negedge clear_n)
     if (!clear_n) begin
       count <= '0;
       ready <= 1'b0;

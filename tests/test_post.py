@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -137,7 +138,7 @@ def run_post(script, folder, arguments=(), settings=()):
     environment = {name: value for name, value in os.environ.items() if not name.startswith(("SIGNOFF_", "FAKE_"))}
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_PROCESS": "tt",
                     "PDK_ROOT": str(folder), "QUORX_READY_GATES": str(gates),
-                    "QUORX_NGSPICE": f"{sys.executable} {CASES / 'fake_ready_ngspice.py'}", "FAKE_READY_UA": "3.25", **dict(settings)}
+                    "QUORX_NGSPICE": f"{sys.executable} {CASES / 'fake_ready_ngspice.py'}", **dict(settings)}
     return subprocess.run([sys.executable, f"benches/{script}.py", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)
 
@@ -173,8 +174,29 @@ def test_osc_post_reads_a_known_clock(tmp_path):
     assert float(figures["first_period_pct"]) == pytest.approx(100.0, abs=0.1)
     assert float(figures["selfbias_start_us"]) == pytest.approx(0.05, abs=1e-4)
     assert float(figures["settle_fine_us"]) == pytest.approx(0.2, abs=1e-3)
-    assert float(figures["ready_idd_ua"]) == pytest.approx(3.25)
-    assert float(figures["idd_ua"]) == pytest.approx(75.75)
+    assert float(figures["ready_idd_ua"]) == pytest.approx(0.25)
+    assert float(figures["ready_counting_idd_ua"]) == pytest.approx(4.25)
+    assert float(figures["idd_ua"]) == pytest.approx(72.75)
+    assert float(figures["idd_counting_ua"]) == pytest.approx(76.75)
+    # READY's window: eight periods from the 36th rising edge of a clock that starts at 0.3 us
+    window = re.search(r"^meas tran ready_idd avg i\(vdd\) from=(\S+) to=(\S+)$",
+                       (tmp_path / "ready_current.sp").read_text(), re.MULTILINE)
+    begin, end = float(window[1]), float(window[2])
+    assert begin == pytest.approx(0.3e-6 + 35 * PERIOD, abs=0.2e-9)
+    assert end - begin == pytest.approx(8 * PERIOD, abs=1e-12)
+
+
+def test_osc_post_needs_ready_high_after_its_count(tmp_path):
+    write_osc_run(tmp_path)
+    done = run_post("osc_post", tmp_path, settings={"FAKE_READY_LEVEL": "0"})
+    assert done.returncode == 1 and "not low and then high" in done.stderr
+
+
+def test_osc_post_leaves_the_ready_gates_out_of_mismatch_samples(tmp_path):
+    write_osc_run(tmp_path)
+    done = run_post("osc_post", tmp_path, settings={"SIGNOFF_SEED": "7", "FAKE_READY_MODE": "error"})
+    assert done.returncode == 0, done.stderr
+    assert "idd_ua" not in done.stdout and "freq_mhz" in done.stdout
 
 
 @pytest.mark.parametrize("core, message", [
@@ -255,6 +277,7 @@ def write_ready(path, rise, vdd=1.2, stop=powerup_post.STOP, fall=None):
 
 def test_powerup_post_reads_a_clean_start(tmp_path):
     write_clock(tmp_path / "clk.txt", powerup_post.STOP, 3.2e-6, PERIOD)
+    (tmp_path / "run.log").write_text("idd_en_low_core_ua = 0.77\n")
     # The 34th rising edge from 3.2 us, where the clock crosses half the supply
     write_ready(tmp_path / "ready.txt", 3.2e-6 + 33 * PERIOD + 0.2e-9)
     done = run_post("powerup_post", tmp_path)
@@ -268,6 +291,8 @@ def test_powerup_post_reads_a_clean_start(tmp_path):
     assert float(figures["ready_error_pct"]) == pytest.approx(0.0, abs=0.01)
     assert figures["ready_edges_en_low"] == "0"
     assert float(figures["ready_margin_us"]) == pytest.approx(33 * PERIOD * 1e6, abs=2e-3)
+    assert float(figures["idd_en_low_ua"]) == pytest.approx(0.80)
+    assert float(figures["ready_en_low_ua"]) == pytest.approx(0.03)
 
 
 @pytest.mark.parametrize("text", [None, "", " time v(ready)\n 0 0\n 1e-6 junk\n"])
@@ -318,3 +343,11 @@ def test_ready_near_the_end_of_the_run_fails():
     times, values = ready_wave(edges[33] + 1e-10)
     with pytest.raises(MeasureError, match="3 needed"):
         powerup_post.ready_figures(edges, times, values, 1.2, PERIOD)
+
+
+def test_powerup_post_needs_the_deck_current(tmp_path):
+    write_clock(tmp_path / "clk.txt", powerup_post.STOP, 3.2e-6, PERIOD)
+    write_ready(tmp_path / "ready.txt", 3.2e-6 + 33 * PERIOD + 0.2e-9)
+    (tmp_path / "run.log").write_text("idd_en_low_ua = 0.77\n")
+    done = run_post("powerup_post", tmp_path)
+    assert done.returncode == 1 and "idd_en_low_core_ua 0 times" in done.stderr

@@ -114,13 +114,26 @@ def fake_simulator(monkeypatch, tmp_path):
     return tmp_path
 
 
-def test_current_is_read_from_the_run(fake_simulator, monkeypatch):
-    monkeypatch.setenv("FAKE_READY_UA", "3.4567")
+WINDOWS = {"counting": (0.3e-6, 0.5e-6), "ready": (0.6e-6, 0.7e-6)}
+
+
+def test_currents_are_read_from_the_run(fake_simulator, monkeypatch):
+    monkeypatch.setenv("FAKE_COUNTING_UA", "3.4567")
+    monkeypatch.setenv("FAKE_READY_UA", "0.0123")
     points = ready_current.clock_points(*square(62.5e-9, 0.5e-6, 0.1e-6), 1.2)
-    value = ready_current.current_ua(fake_simulator, "tt", 1.2, 27, points, 100e-9, (0.3e-6, 0.5e-6))
-    assert value == pytest.approx(3.4567)
+    figures = ready_current.currents_ua(fake_simulator, "tt", 1.2, 27, points, 100e-9, WINDOWS)
+    assert figures == {"counting": (pytest.approx(3.4567), 0.0), "ready": (pytest.approx(0.0123), 100.0)}
     deck = (fake_simulator / "ready_current.sp").read_text()
     assert "mos_tt" in deck and ".temp 27" in deck and "from=3.000000e-07 to=5.000000e-07" in deck
+    assert "tran 1n 7.000000e-07" in deck
+
+
+def test_clock_copy_repeats_its_last_period():
+    times, values = square(62.5e-9, 0.5e-6, 0.1e-6)
+    rises = ready_current.rising_points(ready_current.clock_points(times, values, 1.2, rises_to=12))
+    assert len(rises) == 12
+    assert rises[-1] - rises[-2] == pytest.approx(62.5e-9, abs=2e-12)
+    assert rises[-1] == pytest.approx(0.1e-6 + 100e-12 + 11 * 62.5e-9, abs=5e-12)   # mid-ramp
 
 
 @pytest.mark.parametrize("mode, message", [
@@ -132,16 +145,16 @@ def test_current_is_read_from_the_run(fake_simulator, monkeypatch):
 def test_failed_or_garbled_runs_fail(fake_simulator, monkeypatch, mode, message):
     monkeypatch.setenv("FAKE_READY_MODE", mode)
     with pytest.raises(MeasureError, match=message):
-        ready_current.current_ua(fake_simulator, "tt", 1.2, 27, [(0.0, 0.0)], None, (0.3e-6, 0.5e-6))
+        ready_current.currents_ua(fake_simulator, "tt", 1.2, 27, [(0.0, 0.0)], None, WINDOWS)
 
 
 def test_current_needs_the_gate_netlist(fake_simulator, monkeypatch):
     monkeypatch.setattr(ready_current, "GATES", fake_simulator / "missing.spice")
     with pytest.raises(MeasureError, match="make rtl"):
-        ready_current.current_ua(fake_simulator, "tt", 1.2, 27, [(0.0, 0.0)], None, (0.3e-6, 0.5e-6))
+        ready_current.currents_ua(fake_simulator, "tt", 1.2, 27, [(0.0, 0.0)], None, WINDOWS)
 
 
 def test_a_negative_current_fails(fake_simulator, monkeypatch):
     monkeypatch.setenv("FAKE_READY_UA", "-3.2")
     with pytest.raises(MeasureError, match="not a current"):
-        ready_current.current_ua(fake_simulator, "tt", 1.2, 27, [(0.0, 0.0)], None, (0.3e-6, 0.5e-6))
+        ready_current.currents_ua(fake_simulator, "tt", 1.2, 27, [(0.0, 0.0)], None, WINDOWS)
