@@ -3,10 +3,11 @@ SHELL := /bin/bash
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/quorx_*.py))
+MERGED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/quorx_*.py))
 CORNERS := tt slow fast sf fs
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: osc test unit signoff layout rtl crossings trim-check drift-mismatch model plots
+.PHONY: osc test unit signoff layout rtl crossings trim-check drift-mismatch model plots merged
 
 # Whole oscillator at the typical corner
 osc: layout rtl
@@ -71,6 +72,15 @@ model: layout rtl
 			--out build/model/$$corner > build/model/$$corner.log 2>&1 || exit 1; \
 		cp build/model/$$corner/spec/model_tables/$$corner/$$corner.tbl model/tables/; \
 	done; grep -h '^model_tables ' build/model/*.log
+
+# Extracted cells with their parallel fingers merged, for comparison runs (doc/notes/merged-fingers.md).
+# Magic's netlist comes from the cell's own configuration, which names no netlist of its own.
+# MERGE=--copies writes one finger with m copies in place of w and ng summed.
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py signoff/%.toml
+	signoff extract signoff/$*.toml $* --to build/merged/magic
+	python3 layout/merge_fingers.py $(MERGE) build/merged/magic/$*.spice $@
 
 # Datasheet plots and results table from a signoff run of quorx.toml (BUILD is its build folder).
 plots:

@@ -1,0 +1,5 @@
+* case_cell, extracted by Magic
+.subckt case_cell VDD VSS A Y
+X0 Y A VSS VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+X1 Y A VSS sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=0.13u pre_layout=0
+.ends case_cell
