@@ -51,9 +51,18 @@ def corner_from_environment():
 
 
 # TRIM LAW
+# Period over its code-64 value at 1.2 V and 27 C, linear between these codes, from the tt table
+# of make model (model/tables/tt.tbl). The five corners' tables lie within 1.2% of it
+# (doc/notes/trim-law.md).
+LAW = ((0, 0.5677), (32, 0.7794), (64, 1.0), (127, 1.4072))
+
+
 def period_factor(code):
-    """Period relative to its code-64 value, as the trim bank is designed."""
-    return (0.65 + 0.7 * code / TOP_CODE) / (0.65 + 0.7 * MID_CODE / TOP_CODE)
+    """Period relative to its code-64 value, by the trim law."""
+    for (low, first), (high, second) in zip(LAW, LAW[1:]):
+        if code <= high or high == TOP_CODE:
+            return first + (second - first) * (code - low) / (high - low)
+    raise MeasureError(f"code {code} is outside the trim law")
 
 
 def expected_period(code):
@@ -61,9 +70,12 @@ def expected_period(code):
 
 
 def law_code(code, mhz, target=TARGET_MHZ):
-    """The code that the period law predicts for the target, from one measured code."""
+    """The code that the trim law predicts for the target, from one measured code."""
     factor = period_factor(code) * mhz / target
-    return clamp_code(((factor * (0.65 + 0.7 * MID_CODE / TOP_CODE)) - 0.65) * TOP_CODE / 0.7)
+    for (low, first), (high, second) in zip(LAW, LAW[1:]):
+        if factor <= second or high == TOP_CODE:
+            return clamp_code(low + (factor - first) / (second - first) * (high - low))
+    raise MeasureError(f"period factor {factor:g} is outside the trim law")
 
 
 def clamp_code(value):
