@@ -19,7 +19,10 @@ CHECKS = ((1.14, -7, 96), (1.26, 76, 20))  # off the grid in supply, temperature
 NOMINAL = (1.2, 27)
 FIRST = 3             # first CLK periods tabulated as ratios
 MEASURE = 2           # settled CLK periods measured
-STARTUP = 0.9e-6      # allowed from EN at code 64, scaled with the expected period at other codes
+# From EN to the window. The converter settles in time, not in periods, so the start covers osc's
+# settle_fine_us at every code (row settle_fine), and grows with the period only above code 64,
+# where CLK starts later and its first periods run later.
+STARTUP = 0.9e-6
 MARGIN = 1.35         # longest CLK period over the expected one
 MAX_STEP = 300e-12
 WORKERS = 3
@@ -39,7 +42,7 @@ class Clock:
 # MEASUREMENT
 def window(code):
     """Start and stop of the settled window at a code, the same for the transistors and the model."""
-    start = EN_RISE + STARTUP * oscmeas.period_factor(code)
+    start = EN_RISE + STARTUP * max(1.0, oscmeas.period_factor(code))
     return start, start + (MEASURE + 1) * MARGIN * oscmeas.expected_period(code)
 
 

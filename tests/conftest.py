@@ -33,6 +33,11 @@ def bench_environment(tmp_path):
     }
 
 
+def fake_factor(code):
+    """The period law of the clock model in tests/cases/fake_ngspice.py, which the benches do not know."""
+    return (0.65 + 0.7 * code / 127) / (0.65 + 0.7 * 64 / 127)
+
+
 def run_bench(name, environment, arguments=()):
     return subprocess.run([sys.executable, f"benches/{name}.py", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=60)

@@ -1,15 +1,10 @@
 import pytest
 
-from conftest import read_figures, run_bench
+from conftest import fake_factor, read_figures, run_bench
 import oscmeas
 import trim
 
 GRID = [(temp, vdd) for temp in (-40, 27, 125) for vdd in (1.08, 1.2, 1.32)]
-
-
-def fake_factor(code):
-    """The period law of the clock model in tests/cases/fake_ngspice.py, which the benches do not know."""
-    return (0.65 + 0.7 * code / 127) / (0.65 + 0.7 * 64 / 127)
 
 
 def model_mhz(code, f64, vdd=1.2, temp=27, vdd_slope=0.05, temp_slope=-1e-4):

@@ -2,7 +2,7 @@ import bisect
 
 import pytest
 
-from conftest import CASES, read_figures, run_bench
+from conftest import CASES, fake_factor, read_figures, run_bench
 import model
 import oscmeas
 from model import Clock
@@ -32,7 +32,7 @@ def interpolated(point, law, codes=TABLE_CODES):
 def fake_period(vdd, temp, code, temp_bow=0.0, code_bow=0.0):
     """The CLK period of tests/cases/fake_ngspice.py at 16.5 MHz and its default slopes."""
     bows = (1 + temp_bow * (temp - 27) ** 2) * (1 + code_bow * (code - 64) ** 2)
-    return oscmeas.period_factor(code) / (16.5e6 * (1 + 0.05 * (vdd - 1.2)) * (1 - 1e-4 * (temp - 27)) * bows)
+    return fake_factor(code) / (16.5e6 * (1 + 0.05 * (vdd - 1.2)) * (1 - 1e-4 * (temp - 27)) * bows)
 
 
 def table_period(vdd, temp, code):
@@ -185,7 +185,7 @@ def test_bench_tables_the_clock_law(bench_environment, tmp_path):
         assert [float(ratio) for ratio in first] == pytest.approx([0.97, 1.02, 1.01], abs=1e-5)
     trims = {int(row[1]): (float(row[2]), float(row[3])) for row in rows if row[0] == "trim"}
     assert list(trims) == list(TABLE_CODES)
-    assert [period for period, _ in trims.values()] == pytest.approx([oscmeas.period_factor(code) for code in TABLE_CODES], rel=2e-6)
+    assert [period for period, _ in trims.values()] == pytest.approx([fake_factor(code) for code in TABLE_CODES], rel=2e-6)
     assert [startup for _, startup in trims.values()] == pytest.approx([1] * 4, abs=1e-6)
 
     # model against the transistors at the check points
@@ -199,7 +199,7 @@ def test_bench_tables_the_clock_law(bench_environment, tmp_path):
 
     assert figures["table_period_ns"] == pytest.approx(1e3 / 16.5, rel=2e-6)
     assert figures["table_first_period_pct"] == pytest.approx(97, abs=1e-3)
-    assert figures["table_trim127_ratio"] == pytest.approx(oscmeas.period_factor(127), rel=2e-6)
+    assert figures["table_trim127_ratio"] == pytest.approx(fake_factor(127), rel=2e-6)
     assert figures["runs"] == 14 and len(list(tmp_path.glob("*.sp"))) == 14
 
 

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, read_figures
+from conftest import ROOT, fake_factor, read_figures
 import oscmeas
 
 
@@ -13,7 +13,7 @@ def run_check(environment, *arguments):
 
 
 def model_mhz(code, f64=16.5):
-    return f64 / oscmeas.period_factor(code)
+    return f64 / fake_factor(code)
 
 
 def write_table(path, readings):
