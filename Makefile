@@ -7,7 +7,7 @@ MERGED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/quorx_*.
 CORNERS := tt slow fast sf fs
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: osc test unit signoff layout rtl crossings trim-sweep trim-check drift-mismatch model plots merged
+.PHONY: osc test unit signoff layout rtl crossings trim-sweep trim-check supply drift-mismatch model plots merged
 
 # Whole oscillator at the typical corner
 osc: layout rtl
@@ -82,6 +82,14 @@ trim-check: layout rtl
 			--at temp=27 --at vdd=1.2 \
 			--out build/trim_check/$$corner > build/trim_check/$$corner.log 2>&1 & \
 	done; wait; grep -h '^trim_check ' build/trim_check/*.log
+
+# Each block's supply current at the code trimmed at 27 C and 1.2 V, every corner, for the datasheet.
+supply: layout rtl
+	python3 benches/scratch.py build/supply/quorx_supply.toml --bench supply
+	for corner in $(CORNERS); do \
+		signoff sim build/supply/quorx_supply.toml supply --corner $$corner --samples 0 --at temp=27 --at vdd=1.2 \
+			--out build/supply/$$corner > build/supply/$$corner.log 2>&1 & \
+	done; wait; grep -h '^supply ' build/supply/*.log
 
 drift-mismatch: layout rtl
 	signoff sim signoff/quorx.toml drift --corner fast --samples 10 --at temp=27 --at vdd=1.2 --out build/drift_mismatch | tee build/drift-mismatch.log

@@ -184,10 +184,11 @@ def sequenced_trim(direction, go):
     return lines
 
 
-def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="clk", control=()):
+def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="clk", control=(), after=(), fixture=None):
     """Write a transient deck that saves one node, or a list of nodes, with wrdata. Returns the data file.
 
-    control holds .control lines that come before the transient (a stop condition)."""
+    control holds .control lines that come before the transient (a stop condition), after those that
+    follow it (measures), and fixture the files that stand in for the bench fixture."""
     nodes = [node] if isinstance(node, str) else list(node)
     vectors = " ".join(f"v({name})" for name in nodes)
     pdk_root = os.environ.get("PDK_ROOT")
@@ -205,7 +206,7 @@ def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="cl
         f'.include "{ROOT / "ip/quorx.sp"}"',
         f'.include "{ROOT / "build/rtl/quorx_ready.sp"}"',
         f'.include "{stdcell}"',
-        f'.include "{ROOT / "benches/fixture.inc"}"',
+        *(f'.include "{path}"' for path in (fixture or [ROOT / "benches/fixture.inc"])),
         "",
         "* TRIM INPUTS",
         *trim,
@@ -218,6 +219,7 @@ def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="cl
         *control,
         f"tran {spice_time(max_step)} {spice_time(stop)} 0 {spice_time(max_step)}",
         f"wrdata {data} {vectors}",
+        *after,
         ".endc",
         ".end",
     ]

@@ -158,3 +158,28 @@ def test_a_negative_current_fails(fake_simulator, monkeypatch):
     monkeypatch.setenv("FAKE_READY_UA", "-3.2")
     with pytest.raises(MeasureError, match="not a current"):
         ready_current.currents_ua(fake_simulator, "tt", 1.2, 27, [(0.0, 0.0)], None, WINDOWS)
+
+
+# SUPPLY BY BLOCK
+def test_split_top_gives_each_block_a_supply():
+    import supply
+    top = ".subckt quorx VDD VSS EN CLK\nxa VDD VSS EN n1 cell_a\nxb VDD VSS n1 CLK cell_b\n.ends quorx\n"
+    text, blocks = supply.split_top(top)
+    assert blocks == ["xa", "xb"]
+    assert text.splitlines() == [".subckt quorx_split VDD_xa VDD_xb VSS EN CLK", "xa VDD_xa VSS EN n1 cell_a",
+                                 "xb VDD_xb VSS n1 CLK cell_b", ".ends quorx_split"]
+    fixture = supply.split_fixture("vsupply vdd 0 {vdd}\nxdut vdd 0 vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk ready quorx\n",
+                                   blocks)
+    assert "vblock_xa block_xa 0 {vdd}" in fixture
+    assert "xdut block_xa block_xb 0 vref en trim6 trim5 trim4 trim3 trim2 trim1 trim0 clk ready quorx_split" in fixture
+
+
+@pytest.mark.parametrize("top, fixture, message", [
+    (".subckt quorx VSS EN\nxa VSS EN cell_a\n.ends quorx\n", "", "no instances on VDD"),
+    (".subckt quorx VDD VSS EN\nxa VDD VSS EN cell_a\n.ends quorx\n", "xdut vdd 0 en quorx\n", "does not instantiate"),
+])
+def test_split_refuses_other_netlists(top, fixture, message):
+    import supply
+    with pytest.raises(MeasureError, match=message):
+        text, blocks = supply.split_top(top)
+        supply.split_fixture(fixture, blocks)
