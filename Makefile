@@ -91,8 +91,13 @@ supply: layout rtl
 			--out build/supply/$$corner > build/supply/$$corner.log 2>&1 & \
 	done; wait; grep -h '^supply ' build/supply/*.log
 
+# CORNER=slow picks the corner, POINTS="125,1.08 -40,1.08" limits the grid to those points and the trim point.
+CORNER ?= fast
 drift-mismatch: layout rtl
-	signoff sim signoff/quorx.toml drift --corner fast --samples 10 --at temp=27 --at vdd=1.2 --out build/drift_mismatch | tee build/drift-mismatch.log
+	python3 benches/scratch.py build/drift_mismatch/quorx_drift_mismatch.toml --bench drift_points --script drift \
+		$(if $(POINTS),--arguments "--points '$(POINTS)'")
+	signoff sim build/drift_mismatch/quorx_drift_mismatch.toml drift_points --corner $(CORNER) --samples 10 \
+		--at temp=27 --at vdd=1.2 --out build/drift_mismatch/$(CORNER) | tee build/drift-mismatch-$(CORNER).log
 
 # The model bench at every corner in full, writing each corner's table, with the tables copied to
 # model/tables/. It takes about 60 CPU-minutes a corner, so CI runs the model bench on the committed

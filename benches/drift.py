@@ -19,7 +19,24 @@ def options(arguments=None):
     parser.add_argument("--margin", type=float, default=1.35, help="longest core period over the expected one")
     # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
     parser.add_argument("--max-step-ps", type=float, default=300.0)
+    parser.add_argument("--points", type=point_list, default=None,
+                        help="grid points to run, as TEMP,VDD separated by spaces (default: the whole grid)")
     return parser.parse_args(arguments)
+
+
+def point_list(text):
+    points = []
+    for word in text.split():
+        try:
+            temp, vdd = (float(part) for part in word.split(","))
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{word!r} is not TEMP,VDD") from None
+        if temp not in GRID_TEMPS or vdd not in GRID_VDDS:
+            raise argparse.ArgumentTypeError(f"{word!r} is not a point of the grid")
+        points.append((temp, vdd))
+    if not points:
+        raise argparse.ArgumentTypeError("no grid point given")
+    return points
 
 
 def run_code(corner, settings, code, vdd, temp, name):
@@ -108,7 +125,8 @@ def main(arguments=None):
 
     # SUPPLY AND TEMPERATURE
     # The eight points away from the trim point are independent runs, taken two at a time.
-    points = [(temp, vdd) for temp in GRID_TEMPS for vdd in GRID_VDDS]
+    points = [(temp, vdd) for temp in GRID_TEMPS for vdd in GRID_VDDS if not settings.points or (temp, vdd) in settings.points
+              or (math.isclose(vdd, corner.vdd) and math.isclose(temp, corner.temp))]
     away = [(temp, vdd) for temp, vdd in points if not (math.isclose(vdd, corner.vdd) and math.isclose(temp, corner.temp))]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = {point: pool.submit(run_code, corner, settings, code, point[1], point[0], f"drift_{point_label(*point)}")

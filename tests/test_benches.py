@@ -169,3 +169,18 @@ def test_missing_simulator_or_corner(bench_environment, bench):
     del environment["SIGNOFF_HEADER"]
     done = run_bench(bench, environment)
     assert done.returncode != 0 and done.stderr.strip() == f"{bench}: SIGNOFF_HEADER is not set"
+
+
+def test_drift_runs_only_the_points_given(bench_environment, tmp_path):
+    done = run_bench("drift", bench_environment | {"FAKE_F64_MHZ": "16.9"}, ["--points", "125,1.08 -40,1.32"])
+    assert done.returncode == 0, done.stderr
+    figures = read_figures(done.stdout)
+    assert set(name for name in figures if name.startswith("dev_")) == {"dev_125c_1v08_pct", "dev_m40c_1v32_pct", "dev_27c_1v20_pct"}
+    assert figures["dev_125c_1v08_pct"] == pytest.approx(100 * ((1 + 0.05 * -0.12) * (1 - 1e-4 * 98) - 1), abs=1e-4)
+    assert len(list(tmp_path.glob("drift_*.sp"))) == 2
+
+
+@pytest.mark.parametrize("points", ["125,1.1", "125", "", "hot,1.08"])
+def test_drift_refuses_points_off_the_grid(bench_environment, points):
+    done = run_bench("drift", bench_environment, ["--points", points])
+    assert done.returncode != 0 and "--points" in done.stderr
