@@ -1,101 +1,124 @@
-Quorx converter loop gain at trim codes 0 and 127
+Quorx converter loop gain by double injection at VBP, trim codes 0 and 127
 .option num_threads=1
 
-* SUPPLY, ENABLE AND REFERENCE
+* SUPPLY, ENABLE AND TRIM LEVELS
 vdd vdd 0 {vdd}
 vrun run 0 {vdd}
 vrunb runb 0 0
 vref vref_src 0 {vref}
-rref vref_src vref 10k
-cref vref 0 1p
-
-* TRIM LEVELS
 vhi trim_hi 0 {vdd}
 vlo trim_lo 0 0
-rcode0 trim_lo code0 1k
-rcode127 trim_hi code127 1k
 
-* CODE 0
-* The loop is broken at VBP. The 1 GH inductor closes it at DC and the 1 F capacitor
-* injects the test signal on the bank side.
-xvi0 vdd 0 vref run runb code0 code0 code0 code0 code0 code0 code0 vr0 ota0 quorx_vi
-lbrk0 ota0 bank0 1g
-cinj0 bank0 inj0 1
-vinj0 inj0 0 dc 0 ac 1
-xbank0 vdd 0 bank0 run vr0 ich0 isr0 ib0 i2_0 i3_0 if0 ikf_0 ik6_0 ik5_0 ik4_0 ik3_0 ik2_0 ik1_0 ik0_0 quorx_mirror
+* INJECTION
+* Each code has two copies of the converter and its bank at the same operating point. The
+* voltage copy has a source in series between the amplifier's output and the bank, the current
+* copy a current into the joined node between two sensing sources, so both sides of the break
+* keep their real load and loop_post.py combines the two ratios into the loop gain.
+vinj_v0 bank_v0 ota_v0 dc 0 ac 1
+vdrive_i0 ota_i0 node_i0 dc 0
+iinj_i0 0 node_i0 dc 0 ac 1
+vload_i0 node_i0 bank_i0 dc 0
+vinj_v127 bank_v127 ota_v127 dc 0 ac 1
+vdrive_i127 ota_i127 node_i127 dc 0
+iinj_i127 0 node_i127 dc 0 ac 1
+vload_i127 node_i127 bank_i127 dc 0
 
-* CODE 127
-xvi127 vdd 0 vref run runb code127 code127 code127 code127 code127 code127 code127 vr127 ota127 quorx_vi
-lbrk127 ota127 bank127 1g
-cinj127 bank127 inj127 1
-vinj127 inj127 0 dc 0 ac 1
-xbank127 vdd 0 bank127 run vr127 ich127 isr127 ib127 i2_127 i3_127 if127 ikf_127 ik6_127 ik5_127 ik4_127 ik3_127 ik2_127 ik1_127 ik0_127 quorx_mirror
+* CODE 0, VOLTAGE INJECTION
+rref_v0 vref_src vref_v0 10k
+cref_v0 vref_v0 0 1p
+rcode_v0 trim_lo code_v0 1k
+xvi_v0 vdd 0 vref_v0 run runb code_v0 code_v0 code_v0 code_v0 code_v0 code_v0 code_v0 vr_v0 ota_v0 quorx_vi
+xbank_v0 vdd 0 bank_v0 run vr_v0 ich_v0 isr_v0 ib_v0 i2_v0 i3_v0 if_v0 ikf_v0 ik6_v0 ik5_v0 ik4_v0 ik3_v0 ik2_v0 ik1_v0 ik0_v0 quorx_mirror
+vich_v0 ich_v0 0 0.5
+xsink_v0 isr_v0 isr_v0 0 0 sg13_lv_nmos w=2u l=4u
+vib_v0 ib_v0 0 0.35
+vi2_v0 i2_v0 0 0.6
+vi3_v0 i3_v0 0 0.6
+vif_v0 if_v0 0 0.5
+vikf_v0 ikf_v0 0 0.2
+vik6_v0 ik6_v0 0 0.2
+vik5_v0 ik5_v0 0 0.2
+vik4_v0 ik4_v0 0 0.2
+vik3_v0 ik3_v0 0 0.2
+vik2_v0 ik2_v0 0 0.2
+vik1_v0 ik1_v0 0 0.2
+vik0_v0 ik0_v0 0 0.2
 
-* BANK OUTPUT TERMINATIONS
-vich0 ich0 0 0.5
-vich127 ich127 0 0.5
-xsink0 isr0 isr0 0 0 sg13_lv_nmos w=2u l=4u
-xsink127 isr127 isr127 0 0 sg13_lv_nmos w=2u l=4u
-vib0 ib0 0 0.35
-vib127 ib127 0 0.35
-vi2_0 i2_0 0 0.6
-vi2_127 i2_127 0 0.6
-vi3_0 i3_0 0 0.6
-vi3_127 i3_127 0 0.6
-vif0 if0 0 0.5
-vif127 if127 0 0.5
-vikf_0 ikf_0 0 0.2
-vikf_127 ikf_127 0 0.2
-vik6_0 ik6_0 0 0.2
-vik5_0 ik5_0 0 0.2
-vik4_0 ik4_0 0 0.2
-vik3_0 ik3_0 0 0.2
-vik2_0 ik2_0 0 0.2
-vik1_0 ik1_0 0 0.2
-vik0_0 ik0_0 0 0.2
-vik6_127 ik6_127 0 0.2
-vik5_127 ik5_127 0 0.2
-vik4_127 ik4_127 0 0.2
-vik3_127 ik3_127 0 0.2
-vik2_127 ik2_127 0 0.2
-vik1_127 ik1_127 0 0.2
-vik0_127 ik0_127 0 0.2
+* CODE 0, CURRENT INJECTION
+rref_i0 vref_src vref_i0 10k
+cref_i0 vref_i0 0 1p
+rcode_i0 trim_lo code_i0 1k
+xvi_i0 vdd 0 vref_i0 run runb code_i0 code_i0 code_i0 code_i0 code_i0 code_i0 code_i0 vr_i0 ota_i0 quorx_vi
+xbank_i0 vdd 0 bank_i0 run vr_i0 ich_i0 isr_i0 ib_i0 i2_i0 i3_i0 if_i0 ikf_i0 ik6_i0 ik5_i0 ik4_i0 ik3_i0 ik2_i0 ik1_i0 ik0_i0 quorx_mirror
+vich_i0 ich_i0 0 0.5
+xsink_i0 isr_i0 isr_i0 0 0 sg13_lv_nmos w=2u l=4u
+vib_i0 ib_i0 0 0.35
+vi2_i0 i2_i0 0 0.6
+vi3_i0 i3_i0 0 0.6
+vif_i0 if_i0 0 0.5
+vikf_i0 ikf_i0 0 0.2
+vik6_i0 ik6_i0 0 0.2
+vik5_i0 ik5_i0 0 0.2
+vik4_i0 ik4_i0 0 0.2
+vik3_i0 ik3_i0 0 0.2
+vik2_i0 ik2_i0 0 0.2
+vik1_i0 ik1_i0 0 0.2
+vik0_i0 ik0_i0 0 0.2
+
+* CODE 127, VOLTAGE INJECTION
+rref_v127 vref_src vref_v127 10k
+cref_v127 vref_v127 0 1p
+rcode_v127 trim_hi code_v127 1k
+xvi_v127 vdd 0 vref_v127 run runb code_v127 code_v127 code_v127 code_v127 code_v127 code_v127 code_v127 vr_v127 ota_v127 quorx_vi
+xbank_v127 vdd 0 bank_v127 run vr_v127 ich_v127 isr_v127 ib_v127 i2_v127 i3_v127 if_v127 ikf_v127 ik6_v127 ik5_v127 ik4_v127 ik3_v127 ik2_v127 ik1_v127 ik0_v127 quorx_mirror
+vich_v127 ich_v127 0 0.5
+xsink_v127 isr_v127 isr_v127 0 0 sg13_lv_nmos w=2u l=4u
+vib_v127 ib_v127 0 0.35
+vi2_v127 i2_v127 0 0.6
+vi3_v127 i3_v127 0 0.6
+vif_v127 if_v127 0 0.5
+vikf_v127 ikf_v127 0 0.2
+vik6_v127 ik6_v127 0 0.2
+vik5_v127 ik5_v127 0 0.2
+vik4_v127 ik4_v127 0 0.2
+vik3_v127 ik3_v127 0 0.2
+vik2_v127 ik2_v127 0 0.2
+vik1_v127 ik1_v127 0 0.2
+vik0_v127 ik0_v127 0 0.2
+
+* CODE 127, CURRENT INJECTION
+rref_i127 vref_src vref_i127 10k
+cref_i127 vref_i127 0 1p
+rcode_i127 trim_hi code_i127 1k
+xvi_i127 vdd 0 vref_i127 run runb code_i127 code_i127 code_i127 code_i127 code_i127 code_i127 code_i127 vr_i127 ota_i127 quorx_vi
+xbank_i127 vdd 0 bank_i127 run vr_i127 ich_i127 isr_i127 ib_i127 i2_i127 i3_i127 if_i127 ikf_i127 ik6_i127 ik5_i127 ik4_i127 ik3_i127 ik2_i127 ik1_i127 ik0_i127 quorx_mirror
+vich_i127 ich_i127 0 0.5
+xsink_i127 isr_i127 isr_i127 0 0 sg13_lv_nmos w=2u l=4u
+vib_i127 ib_i127 0 0.35
+vi2_i127 i2_i127 0 0.6
+vi3_i127 i3_i127 0 0.6
+vif_i127 if_i127 0 0.5
+vikf_i127 ikf_i127 0 0.2
+vik6_i127 ik6_i127 0 0.2
+vik5_i127 ik5_i127 0 0.2
+vik4_i127 ik4_i127 0 0.2
+vik3_i127 ik3_i127 0 0.2
+vik2_i127 ik2_i127 0 0.2
+vik1_i127 ik1_i127 0 0.2
+vik0_i127 ik0_i127 0 0.2
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 50 1 1g
 
-* LOOP GAIN
-* T = -v(return)/v(inject) is large and positive at DC for negative feedback.
-let t0 = -v(ota0)/v(bank0)
-let t127 = -v(ota127)/v(bank127)
-let mag0 = mag(t0)
-let mag127 = mag(t127)
-let phase0 = 180/pi*cph(t0)
-let phase127 = 180/pi*cph(t127)
-let dcgain0_db = db(mag0[0])
-let dcgain127_db = db(mag127[0])
-
-* CROSSOVER AND MARGIN
-meas ac ugf0_hz when mag0=1 fall=1
-meas ac ugf127_hz when mag127=1 fall=1
-meas ac phase0_deg find phase0 at=ugf0_hz
-meas ac phase127_deg find phase127 at=ugf127_hz
-let pm0_deg = 180+phase0_deg
-let pm127_deg = 180+phase127_deg
-let ugf0_mhz = ugf0_hz/1e6
-let ugf127_mhz = ugf127_hz/1e6
-if pm0_deg < pm127_deg
-  let pm_deg = pm0_deg
-else
-  let pm_deg = pm127_deg
-end
-
-echo dcgain0_db = $&dcgain0_db
-echo dcgain127_db = $&dcgain127_db
-echo ugf0_mhz = $&ugf0_mhz
-echo ugf127_mhz = $&ugf127_mhz
-echo pm0_deg = $&pm0_deg
-echo pm127_deg = $&pm127_deg
-echo pm_deg = $&pm_deg
+* INJECTION RATIOS
+* Tv is the amplifier side's voltage over the bank side's, Ti the current out of the amplifier
+* over the current into the bank, both negated, so each is large and positive at DC.
+let tv0 = -v(ota_v0)/v(bank_v0)
+let ti0 = -i(vdrive_i0)/i(vload_i0)
+let tv127 = -v(ota_v127)/v(bank_v127)
+let ti127 = -i(vdrive_i127)/i(vload_i127)
+wrdata loop.txt tv0 ti0 tv127 ti127
 .endc
 .end
