@@ -10,11 +10,11 @@ xrb4 rb3 VSS VSS rppd w=0.5u l=576u b=0                ; bias resistor
 
 * INPUT STAGE
 xps1 ts RUNB VDD VDD sg13_lv_pmos w=1u l=0.13u         ; tail switch, millivolt drop at 0.8 uA
-xpt tail vb ts VDD sg13_lv_pmos w=1.33u l=2u           ; 0.8 uA tail, sets gm1 against Cc
-xp1 x INP tail tail sg13_lv_pmos w=30u l=2u            ; weak inversion, 0.4 mV offset sigma
-xp2 m INN tail tail sg13_lv_pmos w=30u l=2u            ; matches xp1
-xn1 m m VSS VSS sg13_lv_nmos w=1u l=16u                ; long L keeps gm low against offset
-xn2 x m VSS VSS sg13_lv_nmos w=1u l=16u                ; matches xn1
+xpt tail vb ts VDD sg13_lv_pmos w=1u l=2u              ; 0.6 uA tail, sets gm1 against Cc
+xp1 x INP tail tail sg13_lv_pmos w=10u l=2u            ; weak inversion, small gate load on VR
+xp2 m INN tail tail sg13_lv_pmos w=10u l=2u            ; matches xp1
+xn1 m m VSS VSS sg13_lv_nmos w=0.5u l=4u               ; mirror pole near 13 MHz at tt, 2 mV offset sigma
+xn2 x m VSS VSS sg13_lv_nmos w=0.5u l=4u               ; matches xn1
 
 * OUTPUT STAGE
 xps2 ls RUNB VDD VDD sg13_lv_pmos w=2u l=0.13u         ; load switch, a few mV at 4.2 uA
@@ -23,7 +23,7 @@ xnd OUT x ds VSS sg13_lv_nmos w=4.2u l=4u ng=7         ; long L keeps X near m, 
 xns2 ds RUN VSS VSS sg13_lv_nmos w=4u l=0.13u          ; driver switch, small against 1/gm2
 
 * COMPENSATION
-xrz x z VSS rppd w=0.5u l=70u b=0                      ; 36 kOhm, zero near crossover at the fast corner
+xrz x z VSS rppd w=0.5u l=70u b=0                      ; 36 kOhm, puts the zero on the bank's load pole at tt
 xcc z OUT cap_cmim w=44.7u l=44.7u                     ; 3 pF, crossover near 2 MHz
 
 * HOLD WHILE RUN IS LOW
