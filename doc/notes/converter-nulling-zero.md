@@ -28,4 +28,4 @@ At the ten crossings (the loop entries of benches/crossings.py) pm_deg is 61.0 t
 
 A scratch copy of benches/osc.sp run to 3 us (code 64) shows the ring gone. At fast every CLK period is within 0.05% of the end period from 0.76 us after EN, where the old circuit rang near 2 MHz (-1.5% at 0.69 us, +0.48% at 0.91 us) and came within 0.05% only from 1.30 us. At tt and slow every period is within 0.05% from the first full-swing edge (0.65 and 0.82 us).
 
-The committed osc bench on commit fe82123 read startup 0.54 to 0.82 us, first_period at least 99.75% and settle 0.54 to 0.82 us at the five corners, and 76.81 uA of supply current at tt (77.16 uA before). The powerup bench at tt and fast met every row, with READY 1.99 and 1.62 us after the 0.5% settling time.
+The committed osc bench on commit fe82123 read startup 0.54 to 0.82 us, first_period at least 99.74% and settle 0.54 to 0.82 us at the five corners, and 76.81 uA of supply current at tt (77.18 uA before, the README's osc run at tt with the same tolerance). The powerup bench at tt and fast met every row, with READY 1.99 and 1.62 us after the 0.5% settling time.
