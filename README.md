@@ -31,15 +31,15 @@ When EN rises, the bank comes up from its parked bias and CLK is held for sixtee
 
 | Cell | Contents | View in the sign-off |
 |---|---|---|
-| quorx_ota | two-stage Miller OTA, PMOS input pair, 36 kOhm rppd nulling resistor and 3 pF, inner nodes parked on replicas while stopped | schematic |
+| quorx_ota | two-stage Miller OTA, PMOS input pair of 10u/2u on a 0.6 uA tail, a short 0.5u/4u mirror load whose pole sits far above the crossover, 36 kOhm rppd nulling resistor on the bank's load pole and 3 pF, inner nodes parked on replicas while stopped | schematic |
 | quorx_vi | the OTA, R(code) of 118 + code rppd units with binary NMOS shorting switches, VBP held on the bias diode while stopped | schematic |
 | quorx_mirror | cascoded PMOS bank on VBP: master with its own cascode bias, charge source, sink reference, I_B, second and third stage loads, floor replica, a fixed part and seven binary bits of P3 in matched fingers, cascode bias, dummies | drawn, extracted |
 | quorx_tcap | 4 x 0.21 pF MIM in a ring of 12 dummy units, PMOS charge steering, long NMOS sink with steering, reset | drawn, extracted |
 | quorx_trig | N1 current comparator in an isolated p-well with its bulk on S, clamp and floor, current-defined second and third stages, P3 steering into N1's source (each bit through a phase switch and a code switch in series on one diffusion) or a dump diode, a 27-unit rppd string with end dummies, a PTAT sink on N1's source while charging, phase buffers sized for their wired load | drawn, extracted |
-| quorx_div | EN synchroniser and toggle flop on TRIG, a sixteen-period start delay, a long-stop clear, RUN logic, CLK driver | schematic |
-| quorx_ready | READY logic in SystemVerilog (`rtl/quorx_ready.sv`): EN clears every flop, its release passes two flops on CLK, then a 5-bit count of 32 cycles | RTL in Icarus inside the ngspice runs (d_cosim), routed by the stock OpenROAD flow |
+| quorx_div | EN synchroniser and toggle flop on TRIG, a sixteen-period start delay as a four-bit counter, a long-stop clear, RUN logic, CLK driver | schematic |
+| quorx_ready | READY logic in SystemVerilog (`rtl/quorx_ready.sv`): EN clears every flop, its release passes two flops on CLK, then a 5-bit count of 32 cycles, after which the flops' clock is held high | RTL in Icarus inside the ngspice runs (d_cosim), its gates simulated apart for its current, routed by the stock OpenROAD flow |
 
-Each cell is one hand-written subcircuit in `ip/` (quorx_div also holds its delay stage, quorx_div_stage), and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
+Each cell is one hand-written subcircuit in `ip/`, and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
 
 ## Views for integration
 
@@ -176,9 +176,13 @@ Runs outside CI, whose results are recorded here when they have been run:
 
 ```
 make crossings       # block benches and osc at ten crossings of process, supply and temperature
-make trim-check      # the trim sweep against settled single-code runs, every corner
-                     # (TABLES=build/signoff/quorx/spec/trim/{corner}_*/trim.csv takes the sweeps of a run of the same commit)
-make drift-mismatch  # drift at the fast corner with 10 fixed-seed mismatch samples
+make trim-sweep      # all 128 codes at the five corners, swept upwards and downwards on the core's edges
+make trim-check      # the full sweep against settled single-code runs, every corner
+                     # (TABLES=build/trim_sweep/{corner}/spec/trim_sweep/*/trim.csv takes the sweeps of make trim-sweep)
+make supply          # each block's supply current at the code trimmed at 27 C and 1.2 V, every corner
+make drift-mismatch  # drift with 10 fixed-seed mismatch samples (CORNER=fast by default, POINTS="125,1.08 ..." limits the grid)
+make restart         # the model against the transistors on EN drops of 20 to 200 ns
+make merged          # extracted cells with their parallel fingers merged, for comparison runs only
 make model           # the model bench in full at the five corners, writing the tables, copied to model/tables/
 make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from a run's build folder
 ```
@@ -187,11 +191,14 @@ make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from
 
 | Bench | Kind | Prints |
 |---|---|---|
-| osc | deck from EN at code 64, CLK read by `benches/osc_post.py` | freq_mhz, duty_pct, swing_pct, startup_us, first_period_pct, settle_us, selfbias_start_us, idd_ua, vbp_ripple_mv |
-| powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, run until READY has risen and 0.6 us of settled clock follows, read by `benches/powerup_post.py` | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us, ready_us, ready_clk_edges, ready_margin_us, ready_error_pct, ready_edges_en_low |
-| trim | `benches/trim.py`, all 128 codes upwards in one transient and downwards in another, run side by side. A sequencer in XSPICE gates, clocked by the core node, changes the code right after a core edge, so each code holds for two core periods, three below code 32: the first carries the change and is dropped, the last is measured. The run stops when the last code has been measured, and each code is read as the mean of its two periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
-| drift | `benches/drift.py`, code search at 1.2 V and 27 C, then 1.08 to 1.32 V at -40, 27 and 125 C | deviation_pct and one figure per point |
-| loop | AC loop gain of the converter broken at VBP, codes 0 and 127 | pm_deg, pm0_deg, pm127_deg, ugf |
+| osc | deck from EN at code 64, CLK read by `benches/osc_post.py`. The post simulates READY's gates (`build/rtl/quorx_ready_gates.spice`) on a copy of the run's CLK, its last period repeated past the run, and adds their current to the deck's own (the clock-tree root has its own source); mismatch samples leave this out | freq_mhz, duty_pct, swing_pct, startup_us, first_period_pct, settle_us, settle_fine_us, selfbias_start_us, idd_ua (after READY), idd_counting_ua (while READY counts), idd_core_ua, ready_idd_ua, ready_counting_idd_ua, vbp_ripple_mv |
+| osc_long | the osc deck run to 4 us, once a corner | settle_fine_us against the end of the long run, final_mhz, window_shift_pct (the long run's final period against osc's window) |
+| powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, run until READY has risen and 0.6 us of settled clock follows, read by `benches/powerup_post.py`, which adds the leakage of READY's gates with EN low | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, ready_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us, ready_us, ready_clk_edges, ready_margin_us, ready_error_pct, ready_edges_en_low |
+| trim | `benches/trim.py`: both codes of the carry into every bit at the low and the high end of its class (24 codes) in two transients side by side, each code held until settled and read from its last two core periods, then a transient around the code that they predict for 16 MHz, two codes on each side (doc/notes/trim-steps.md) | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct, step_code |
+| trim sweep (outside CI, `make trim-sweep`) | `benches/trim.py --all`: all 128 codes upwards in one transient and downwards in another. A sequencer in XSPICE gates, clocked by the core node, changes the code right after a core edge, so each code holds for two core periods, three below code 32, and each code is read as the mean of its two last periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
+| supply (outside CI, `make supply`) | `benches/supply.py`: drift's code search at 27 C and 1.2 V, then the osc fixture with each block on its own source, and READY's gates after READY | code, freq_mhz, idd_BLOCK_ua, idd_ready_ua, idd_ua |
+| drift | `benches/drift.py`, code search at 1.2 V and 27 C from the trim law of the tables, then 1.08 to 1.32 V at -40, 27 and 125 C, each run measured from 0.9 us after EN, after settle_fine_us at every corner | deviation_pct and one figure per point |
+| loop | loop gain of the converter by double injection at VBP at codes 0 and 127 (a series voltage and a shunt current injection in two copies each, so the bank loads both sides), combined by `benches/loop_post.py` | pm_deg, pm0_deg, pm127_deg, ugf0_mhz, ugf127_mhz, DC gains |
 | trig (no row uses it, so `signoff run` leaves it out; `signoff sim` and `make crossings` run it) | trigger on a slow ramp and on the real capacitor ramp, each bank from its own converter | vh_mv, vl_mv, dv_mv, ramp_chatter (1 where PHI falls again on the rising slow ramp), delay_high_ns, delay_low_ns, P5 headroom |
 | rs | R_S string and P3 steering at codes 0, 32, 64 and 127, -40 to 125 C, each trigger on its own converter and mirror | rs_kohm, ratios, rs_ratio_drift_pct |
 | div | divider alone, RUN and RUNB loaded by the gates they drive in the other blocks, EN dropped in both CLK phases | duty, delays, last_pulse_pct, run_low_ns |
