@@ -15,6 +15,8 @@ WORKERS = 2
 def options(arguments=None):
     parser = argparse.ArgumentParser(description="Trim Quorx at one point and measure its drift over supply and temperature.")
     parser.add_argument("--measure", type=int, default=2, help="core periods measured after start-up")
+    # The start covers the fine settling time of the clock, every period within 0.05% of the end of
+    # a long run, at every corner (rows settle_fine and settle_fine_long, at most 0.9 us).
     parser.add_argument("--startup-us", type=float, default=0.9, help="time allowed from EN to the first measured edge")
     parser.add_argument("--margin", type=float, default=1.35, help="longest core period over the expected one")
     # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.

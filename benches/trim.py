@@ -41,7 +41,9 @@ def options(arguments=None):
     # and is dropped with any other but the last, which is measured. What is left is the
     # converter's lag behind its new resistor, which biases an upward sweep towards the code
     # below and a downward sweep towards the code above (doc/notes/trim-sweep-settle.md).
-    parser.add_argument("--startup-us", type=float, default=1.0, help="time allowed from EN to the first code")
+    # The start covers the fine settling time of the clock, every period within 0.05% of the end of
+    # a long run, at every corner (rows settle_fine and settle_fine_long, at most 0.9 us).
+    parser.add_argument("--startup-us", type=float, default=0.9, help="time allowed from EN to the first code")
     # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
     parser.add_argument("--max-step-ps", type=float, default=300.0)
     return parser.parse_args(arguments)
