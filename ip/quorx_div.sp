@@ -15,32 +15,31 @@ xen_p en_b EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ light load on EN
 
 * START DELAY
 * CLK is held for the first sixteen core periods after RUN, while the converter corrects the bank
-* current from its parked bias. RUN is shifted through fifteen stages on TRIG, cleared while RUN is
-* low, and the synchroniser after them is the sixteenth. A short first TRIG pulse can advance it by
-* one stage at most.
-* Once the delay has passed, its clock stops with the masters open and the slaves kept, so the
-* fifteen stages no longer load TRIG's phases (about 2.5 uA at 32 MHz).
-xdclk_n1 delay_p phase_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of phase_n and the delay output
-xdclk_n2 delay_p counted VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parallel device
-xdclk_p1 dclk_mid phase_n VDD VDD sg13_lv_pmos w=0.84u l=0.13u $ series device, drives 30 pass gates
-xdclk_p2 delay_p counted dclk_mid VDD sg13_lv_pmos w=0.84u l=0.13u $ series device
-xdclk_in delay_n delay_p VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ complement, drives 30 pass gates
-xdclk_ip delay_n delay_p VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ complement
-xdelay1 VDD VSS delay_n delay_p RUN RUNB RUN delay1 quorx_div_stage
-xdelay2 VDD VSS delay_n delay_p RUN RUNB delay1 delay2 quorx_div_stage
-xdelay3 VDD VSS delay_n delay_p RUN RUNB delay2 delay3 quorx_div_stage
-xdelay4 VDD VSS delay_n delay_p RUN RUNB delay3 delay4 quorx_div_stage
-xdelay5 VDD VSS delay_n delay_p RUN RUNB delay4 delay5 quorx_div_stage
-xdelay6 VDD VSS delay_n delay_p RUN RUNB delay5 delay6 quorx_div_stage
-xdelay7 VDD VSS delay_n delay_p RUN RUNB delay6 delay7 quorx_div_stage
-xdelay8 VDD VSS delay_n delay_p RUN RUNB delay7 delay8 quorx_div_stage
-xdelay9 VDD VSS delay_n delay_p RUN RUNB delay8 delay9 quorx_div_stage
-xdelay10 VDD VSS delay_n delay_p RUN RUNB delay9 delay10 quorx_div_stage
-xdelay11 VDD VSS delay_n delay_p RUN RUNB delay10 delay11 quorx_div_stage
-xdelay12 VDD VSS delay_n delay_p RUN RUNB delay11 delay12 quorx_div_stage
-xdelay13 VDD VSS delay_n delay_p RUN RUNB delay12 delay13 quorx_div_stage
-xdelay14 VDD VSS delay_n delay_p RUN RUNB delay13 delay14 quorx_div_stage
-xdelay15 VDD VSS delay_n delay_p RUN RUNB delay14 counted quorx_div_stage
+* current from its parked bias. A four-bit ripple counter counts fifteen falling TRIG edges from
+* zero, cleared while RUN is low, and the synchroniser after it is the sixteenth. TRIG parks low, so
+* a short first TRIG pulse is the first count and can advance the counter by one at most.
+* The counter's clock is TRIG or the count, so at fifteen it is held high with every master open
+* and every slave kept, and the counter stops switching.
+* The decode of fifteen cannot glitch, because a ripple up-count clears its low bits before it sets
+* the next one.
+xcount_clk_n1 count_clk_b TRIG VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of TRIG and the count, two pass gates
+xcount_clk_n2 count_clk_b counted VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parallel device
+xcount_clk_p1 count_clk_mid TRIG VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ series device, twice the nmos
+xcount_clk_p2 count_clk_b counted count_clk_mid VDD sg13_lv_pmos w=0.6u l=0.13u $ series device
+xcount_clk_in count_clk count_clk_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ complement, two pass gates
+xcount_clk_ip count_clk count_clk_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ complement
+xcount0 VDD VSS count_clk count_clk_b RUN RUNB count0 count0_b quorx_div_counter_bit
+xcount1 VDD VSS count0 count0_b RUN RUNB count1 count1_b quorx_div_counter_bit
+xcount2 VDD VSS count1 count1_b RUN RUNB count2 count2_b quorx_div_counter_bit
+xcount3 VDD VSS count2 count2_b RUN RUNB count3 count3_b quorx_div_counter_bit
+xdecode_n0 counted count0_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ NOR of the four complements, minimum, slow node
+xdecode_n1 counted count1_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, slow node
+xdecode_n2 counted count2_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, slow node
+xdecode_n3 counted count3_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, slow node
+xdecode_p0 decode_mid0 count0_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ four in series, rises once in a start
+xdecode_p1 decode_mid1 count1_b decode_mid0 VDD sg13_lv_pmos w=0.3u l=0.13u $ four in series
+xdecode_p2 decode_mid2 count2_b decode_mid1 VDD sg13_lv_pmos w=0.3u l=0.13u $ four in series
+xdecode_p3 counted count3_b decode_mid2 VDD sg13_lv_pmos w=0.3u l=0.13u $ four in series
 
 * START REQUEST
 * The synchroniser samples EN only once the delay has passed.
@@ -137,19 +136,24 @@ xrunb_p RUNB RUN VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ 30 fF, edge not critical
 
 .ends
 
-* START DELAY STAGE
-* The master is dynamic and refreshed every core period. The slave keeps its level while TRIG is still.
-.subckt quorx_div_stage VDD VSS PHASE_N PHASE_P RUN RUNB D Q
-xin_n D PHASE_N m VSS sg13_lv_nmos w=0.3u l=0.13u $ master pass gate, open while TRIG is low
-xin_p D PHASE_P m VDD sg13_lv_pmos w=0.3u l=0.13u $ master pass gate
+* START DELAY COUNTER BIT
+* Toggles on the falling edge of CP. Both latches are static, because a bit's clock can rest for
+* several core periods while it counts and rests for good once the count is reached.
+.subckt quorx_div_counter_bit VDD VSS CP CN RUN RUNB Q QB
+xin_n QB CP m VSS sg13_lv_nmos w=0.3u l=0.13u $ master pass gate, open while CP is high
+xin_p QB CN m VDD sg13_lv_pmos w=0.3u l=0.13u $ master pass gate
 xm_n mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master inverter
 xm_p mb m VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ master inverter
-xout_n mb PHASE_P s VSS sg13_lv_nmos w=0.3u l=0.13u $ slave pass gate, open while TRIG is high
-xout_p mb PHASE_N s VDD sg13_lv_pmos w=0.3u l=0.13u $ slave pass gate
-xs_n Q s VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ slave inverter
+xmk_n m mb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak keeper, overridden by the pass gate
+xmk_p m mb VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak keeper
+xout_n mb CN s VSS sg13_lv_nmos w=0.3u l=0.13u $ slave pass gate, open while CP is low
+xout_p mb CP s VDD sg13_lv_pmos w=0.3u l=0.13u $ slave pass gate
+xs_n Q s VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ slave inverter, next bit's clock
 xs_p Q s VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ slave inverter
 xk_n s Q VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak keeper, overridden by the pass gate
 xk_p s Q VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak keeper
-xclr_m m RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master cleared low
+xq_n QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ toggle input, next bit's clock and the decode
+xq_p QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ toggle input
+xclr_m m RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master cleared low, overrides the keeper
 xclr_s s RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ slave cleared high, Q low
-.ends quorx_div_stage
+.ends quorx_div_counter_bit
