@@ -39,7 +39,7 @@ When EN rises, the bank comes up from its parked bias and CLK is held for sixtee
 | quorx_div | EN synchroniser and toggle flop on TRIG, a sixteen-period start delay as a four-bit counter, a long-stop clear, RUN logic, CLK driver | schematic |
 | quorx_ready | READY logic in SystemVerilog (`rtl/quorx_ready.sv`): EN clears every flop, its release passes two flops on CLK, then a 5-bit count of 32 cycles, after which the flops' clock is held high | RTL in Icarus inside the ngspice runs (d_cosim), its gates simulated apart for its current, routed by the stock OpenROAD flow |
 
-Each cell is one hand-written subcircuit in `ip/`, and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
+Each cell is one hand-written subcircuit in `ip/` (quorx_div also holds its counter flops, quorx_div_count_sync and quorx_div_count_ripple), and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
 
 ## Views for integration
 
