@@ -64,7 +64,7 @@ crossings: build
 # Every code of the trim law at the five corners, swept upwards and downwards on the core's edges.
 # CI's trim bench holds only the codes of the carry steps and of its search.
 trim-sweep: layout rtl
-	python3 benches/scratch.py build/trim_sweep/quorx_trim_sweep.toml --bench trim_sweep --script trim --arguments --all
+	python3 benches/scratch.py build/trim_sweep/quorx_trim_sweep.toml --bench trim_sweep --script trim --arguments=--all
 	for corner in $(CORNERS); do \
 		signoff sim build/trim_sweep/quorx_trim_sweep.toml trim_sweep --corner $$corner --samples 0 \
 			--at temp=27 --at vdd=1.2 \
@@ -76,7 +76,7 @@ trim-sweep: layout rtl
 # build/trim_sweep/{corner}/spec/trim_sweep/*/trim.csv, and runs only the settled single-code runs.
 trim-check: layout rtl
 	python3 benches/scratch.py build/trim_check/quorx_trim_check.toml --bench trim_check \
-		$(if $(TABLES),--arguments "--table '$(TABLES)'")
+		$(if $(TABLES),--arguments="--table '$(TABLES)'")
 	for corner in $(CORNERS); do \
 		signoff sim build/trim_check/quorx_trim_check.toml trim_check --corner $$corner --samples 0 \
 			--at temp=27 --at vdd=1.2 \
@@ -95,7 +95,7 @@ supply: layout rtl
 CORNER ?= fast
 drift-mismatch: layout rtl
 	python3 benches/scratch.py build/drift_mismatch/quorx_drift_mismatch.toml --bench drift_points --script drift \
-		$(if $(POINTS),--arguments "--points '$(POINTS)'")
+		$(if $(POINTS),--arguments="--points '$(POINTS)'")
 	signoff sim build/drift_mismatch/quorx_drift_mismatch.toml drift_points --corner $(CORNER) --samples 10 \
 		--at temp=27 --at vdd=1.2 --out build/drift_mismatch/$(CORNER) | tee build/drift-mismatch-$(CORNER).log
 

@@ -28,7 +28,8 @@ xcc z OUT cap_cmim w=44.7u l=44.7u                     ; 3 pF, crossover near 2 
 
 * HOLD WHILE RUN IS LOW
 * X and OUT are parked on replicas, so Cc keeps its working charge and the restart begins near balance.
-xpr xr vb VDD VDD sg13_lv_pmos w=0.5u l=2u             ; half finger of xpl, 0.3 uA
+xpsr rs RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u        ; replica switch, off while running to save its 0.3 uA
+xpr xr vb rs VDD sg13_lv_pmos w=0.5u l=2u              ; half finger of xpl, 0.3 uA
 xnr xr xr VSS VSS sg13_lv_nmos w=0.6u l=6u             ; one finger of xnd, longer L parks X a little low
 xnhx x RUNB xr VSS sg13_lv_nmos w=0.5u l=0.13u         ; minimum size, small charge kick into X
 xnho OUT RUNB vb VSS sg13_lv_nmos w=0.5u l=0.13u       ; minimum size, ties OUT to the bias diode

@@ -18,16 +18,19 @@ module quorx_ready #(
   // holds EN low from the start still sees the clear's falling edge and leaves no flop unknown.
   always_comb clear_n = en;
 
-  // CLOCK GATE
-  // Every flop holds once READY is high, so their clock is held high from then on. READY rises
-  // just after a rising CLK edge and clears while EN is low, so the OR gate cannot cut a pulse.
+  // CLOCK GATES
+  // A flop that holds is clocked no more: the release pair once its second flop is set, the
+  // counter and READY once READY is set. Either gating level rises just after a rising CLK edge
+  // and clears while EN is low, so an OR gate cannot cut a pulse.
+  logic sync_clk;
   logic gated_clk;
 
+  assign sync_clk  = clk | sync[1];
   assign gated_clk = clk | ready;
 
   // RESET RELEASE
   // EN's rise reaches the counter through two flops on CLK.
-  always_ff @(posedge gated_clk or negedge clear_n)
+  always_ff @(posedge sync_clk or negedge clear_n)
     if (!clear_n) sync <= '0;
     else          sync <= {sync[0], 1'b1};
 

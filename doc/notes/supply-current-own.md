@@ -20,8 +20,11 @@ margin on the specification's 80 uA. Two errors hid in that figure, and they did
   of that run's CLK (its own edge times and edge rate, its last period repeated past the run's end),
   and adds their current to the deck's. The powerup bench adds the gates' leakage with EN low.
 - READY's flops hold once READY is high, so their clock is held high from then on by an OR gate
-  with READY. READY rises just after a rising CLK edge, so the gate cannot cut a pulse, and it is
-  cleared while EN is low. The logic bench, the reset test and the flow pass with it.
+  with READY, and the release pair's clock is held the same way once its second flop is set. Each
+  gating level rises just after a rising CLK edge, so the gate cannot cut a pulse, and clears while
+  EN is low. The logic bench, the reset test and the flow pass with both gates.
+- The OTA's replica branch, which parks its second stage's input while RUN is low, is switched off
+  while the clock runs (0.3 uA).
 
 ## Figures
 
@@ -34,9 +37,16 @@ At tt on commit a66b085 (converter and divider as before):
 | READY's gates while counting, with the clock gate | 4.24 uA |
 | READY's gates from two periods after READY, with the clock gate | 0.007 uA |
 
-The gated counter draws 0.9 uA more while it counts, because its eight clock pins are now charged
-by the gate from the IP's supply. Before, the copy of CLK charged them from the bench's source. The
-steady current after READY falls from about 2 uA (a design review estimate) to 7 nA.
+The counter gated by READY alone drew 0.9 uA more while it counted, because its eight clock pins
+are charged by the gate from the IP's supply, where the copy of CLK had charged them from the
+bench's source. With the release pair gated too it draws 3.70 uA while it counts (gates simulated
+on the CLK of the tt run of commit f43b0e0, 0.9 to 1.4 us). The steady current after READY falls
+from about 2 uA (a design review estimate) to 7 nA.
+
+With the compensated converter and the start delay's counter (commit f43b0e0, osc at tt) the IP's
+own source drew 75.96 uA, so the IP drew 75.96 uA after READY and 80.38 uA while READY counted
+with the first clock gate. The replica switch and the second gate follow in the next commit, and
+its figures are in the README.
 
 The same run split by block (each block on its own source, a scratch copy of the top cell, not
 committed):
