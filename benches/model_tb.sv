@@ -9,7 +9,7 @@
 module model_tb;
 
   real  vdd, temp;
-  real  en_rise_ns, en_fall_ns, stop_ns;
+  real  en_rise_ns, en_fall_ns, en_again_ns, stop_ns;
   int   code;
   logic en;
   logic clk, ready;
@@ -31,12 +31,16 @@ module model_tb;
     if (code < 0 || code > 127) $fatal(1, "model_tb: code %0d is not a trim code", code);
     if (!$value$plusargs("en_rise_ns=%f", en_rise_ns)) en_rise_ns = 100;
     if (!$value$plusargs("en_fall_ns=%f", en_fall_ns)) en_fall_ns = stop_ns + 1;
+    if (!$value$plusargs("en_again_ns=%f", en_again_ns)) en_again_ns = stop_ns + 1;
 
     en = 1'b0;
     fork
       begin
         #(en_rise_ns) en = 1'b1;
-        if (en_fall_ns < stop_ns) #(en_fall_ns - en_rise_ns) en = 1'b0;
+        if (en_fall_ns < stop_ns) begin
+          #(en_fall_ns - en_rise_ns) en = 1'b0;
+          if (en_again_ns < stop_ns) #(en_again_ns - en_fall_ns) en = 1'b1;
+        end
       end
       begin
         #(stop_ns);
