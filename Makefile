@@ -7,7 +7,7 @@ MERGED := $(patsubst layout/%.py,build/merged/%.spice,$(wildcard layout/quorx_*.
 CORNERS := tt slow fast sf fs
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: osc test unit signoff layout rtl crossings trim-sweep trim-check drift-mismatch model plots merged
+.PHONY: osc test unit signoff layout rtl crossings trim-sweep trim-check drift-mismatch model restart plots merged
 
 # Whole oscillator at the typical corner
 osc: layout rtl
@@ -96,6 +96,16 @@ model: layout rtl
 			--out build/model/$$corner > build/model/$$corner.log 2>&1 || exit 1; \
 		cp build/model/$$corner/spec/model_tables/$$corner/$$corner.tbl model/tables/; \
 	done; grep -h '^model_tables ' build/model/*.log
+
+# EN dropped for 20 to 200 ns across a CLK falling edge, transistors against the model on the
+# committed tables, one corner after another so that no more than two transients run at once.
+# About 22 CPU-minutes a corner.
+restart: layout rtl
+	python3 benches/scratch.py build/restart/quorx_restart.toml --bench restart
+	for corner in $(CORNERS); do \
+		signoff sim build/restart/quorx_restart.toml restart --corner $$corner --samples 0 \
+			--out build/restart/$$corner > build/restart/$$corner.log 2>&1 || exit 1; \
+	done; grep -h '^restart ' build/restart/*.log
 
 # Extracted cells with their parallel fingers merged, for comparison runs (doc/notes/merged-fingers.md).
 # Magic's netlist comes from the cell's own configuration, which names no netlist of its own.

@@ -32,6 +32,7 @@ module quorx #(parameter string TABLE = "model/tables/tt.tbl") (
   int  trim_codes;
   int  trim_code [128];
   real trim_ratio [128][2];           // period and start-up over their code-64 values, 1.2 V and 27 C
+  real restart_ratio = 1.0;           // start-up after a stop over the start-up from power-up
 
   // TABLE
   task automatic read_table();
@@ -60,6 +61,11 @@ module quorx #(parameter string TABLE = "model/tables/tt.tbl") (
           $fatal(1, "quorx: %s line %0d is off the grid of the rows above it", TABLE, line_number);
         for (int column = 0; column < COLUMNS; column++) grid[points][column] = values[2 + column];
         points++;
+      end else if (word == "restart") begin
+        count = $sscanf(line, "%s %f %s", word, values[0], extra);
+        if (count != 2) $fatal(1, "quorx: %s line %0d cannot be read: %s", TABLE, line_number, line);
+        if (!(values[0] > 0.0)) $fatal(1, "quorx: %s line %0d: the restart ratio must be positive", TABLE, line_number);
+        restart_ratio = values[0];
       end else if (word == "trim") begin
         count = $sscanf(line, "%s %d %f %f %s", word, code, values[0], values[1], extra);
         if (count != 4) $fatal(1, "quorx: %s line %0d cannot be read: %s", TABLE, line_number, line);
@@ -118,6 +124,10 @@ module quorx #(parameter string TABLE = "model/tables/tt.tbl") (
            * (int'(trim) - trim_code[index]) / (trim_code[index + 1] - trim_code[index]);
   endfunction
 
+  function automatic real startup_ns(input bit restart);
+    return at_supply_and_temperature(STARTUP) * trim_law(TRIM_STARTUP) * (restart ? restart_ratio : 1.0);
+  endfunction
+
   function automatic real period_ns(input int cycle);
     real settled;
     settled = at_supply_and_temperature(PERIOD) * trim_law(TRIM_PERIOD);
@@ -128,7 +138,13 @@ module quorx #(parameter string TABLE = "model/tables/tt.tbl") (
   real period, high;
   int  cycle;
   bit  running;
+  bit  restart;                       // RUN has been high since time zero
 
+  // RUN is EN or the synchronised EN, the next CLK level or CLK. EN is sampled on the core edge
+  // that ends each high phase, and where it is low there, RUN falls with CLK. The core then stops
+  // and the start delay is cleared, so the next rise of EN takes a whole start-up, and from the
+  // bank's state after running, not the parked one of power-up. EN low only between those edges
+  // leaves RUN high and CLK as it was.
   initial begin
     clk = 1'b0;
     read_table();
@@ -138,14 +154,15 @@ module quorx #(parameter string TABLE = "model/tables/tt.tbl") (
         $warning("quorx: EN rose at %.3f V and %.1f C, outside the table, so the clock is extrapolated", vdd, temp);
 
       fork : start_delay
-        #(at_supply_and_temperature(STARTUP) * trim_law(TRIM_STARTUP)) disable start_delay;
+        #(startup_ns(restart)) disable start_delay;
         @(negedge en) disable start_delay;
       join
+      restart = 1'b1;
       running = en === 1'b1;
       cycle = 0;
 
-      // EN is sampled on the core edge that ends each high phase, so a stop lets the
-      // high phase finish, and a stop during a low phase lets one more whole period out.
+      // A stop lets the high phase finish, and a stop during a low phase lets one more whole
+      // period out.
       while (running) begin
         period = period_ns(cycle);
         high = period * at_supply_and_temperature(DUTY) / 100;
@@ -153,7 +170,7 @@ module quorx #(parameter string TABLE = "model/tables/tt.tbl") (
         #(high);
         clk = 1'b0;
         running = en === 1'b1;
-        #(period - high);
+        if (running) #(period - high);
         if (cycle < FIRST) cycle++;
       end
     end

@@ -1,3 +1,5 @@
+import bisect
+
 import pytest
 
 from conftest import CASES
@@ -133,3 +135,64 @@ def test_figures_take_the_worst_in_either_order(errors):
     assert values["worst_gap_diff_ns"] == pytest.approx(12)
     assert values["worst_resume_diff_ns"] == pytest.approx(24)
 
+
+# MODEL
+TABLE = CASES / "model_tt.tbl"
+CORNER = restart.oscmeas.Corner(None, None, None, 1.2, 27)
+
+
+def compiled(tmp_path, lines=()):
+    table = tmp_path / "restart.tbl"
+    table.write_text(TABLE.read_text() + "".join(line + "\n" for line in lines))
+    return restart.model.compile_model(table, tmp_path)
+
+
+@pytest.fixture(scope="module")
+def held(tmp_path_factory):
+    """Edges of the test table's clock with EN held high, 520 ns start-up and 62.5 ns period at 1.2 V and 27 C."""
+    binary = compiled(tmp_path_factory.mktemp("held"))
+    return restart.model_edges(binary, CORNER, 2.5e-6)
+
+
+@pytest.mark.parametrize("ratio, drop_ns", [(None, 20), (1.06, 20), (1.06, 200)])
+def test_model_restarts_from_en_after_a_stop(tmp_path, held, ratio, drop_ns):
+    binary = compiled(tmp_path, [f"restart {ratio}"] if ratio else [])
+    rises, falls = held
+    drop = restart.place(falls, 62.5e-9, 520e-9, drop_ns)
+
+    stopped_rises, stopped_falls = restart.model_edges(binary, CORNER, drop.stop, drop)
+
+    # The high phase finishes, and the start-up runs from EN rising again, not from the end of
+    # the low phase.
+    stop = drop.fall + 10e-9
+    last = bisect.bisect(stopped_falls, drop.rise) - 1
+    assert stopped_falls[last] == pytest.approx(stop, abs=1e-14)
+    found = restart.restart(stopped_rises, stopped_falls, drop, "model")
+    assert found.resume == pytest.approx(520e-9 * (ratio or 1), abs=1e-14)
+    assert found.gap == pytest.approx(drop_ns * 1e-9 - 10e-9 + 520e-9 * (ratio or 1), abs=1e-14)
+    assert stopped_rises[:bisect.bisect(stopped_rises, stop)] == pytest.approx(
+        rises[:bisect.bisect(rises, stop)], abs=1e-15)
+
+
+def test_model_keeps_running_through_a_drop_between_falling_edges(tmp_path, held):
+    binary = compiled(tmp_path, ["restart 1.06"])
+    rises, falls = held
+    drop = restart.place(rises, 62.5e-9, 520e-9, 20)
+
+    dropped = restart.model_edges(binary, CORNER, drop.stop, drop)
+
+    count = bisect.bisect(rises, drop.stop)
+    assert dropped[0] == pytest.approx(rises[:count], abs=1e-15)
+    assert dropped[1] == pytest.approx(falls[:len(dropped[1])], abs=1e-15)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("restart 1.06 2", "line 17 cannot be read"),
+    ("restart", "line 17 cannot be read"),
+    ("restart 0", "restart ratio must be positive"),
+])
+def test_bad_restart_line_stops_the_model(tmp_path, line, message):
+    binary = compiled(tmp_path, [line])
+
+    with pytest.raises(MeasureError, match="failed: FATAL: .*" + message):
+        restart.model_edges(binary, CORNER, 1e-6)
