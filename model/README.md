@@ -24,6 +24,7 @@ The settled CLK period is T = T64(vdd, temp) r(code). T64 is interpolated linear
 - The high time is the duty cycle from the table times the period.
 - The inputs are read at every CLK rising edge, so a change of supply, temperature or code applies from the next period. The converter's lag after a code change (0.1 to 0.6% for a few periods, doc/notes/trim-sweep-settle.md) is not modelled.
 - EN is sampled at every CLK falling edge, as the divider samples it on the core. When EN falls in a high phase, that phase finishes and CLK stays low. When EN falls in a low phase, one more whole period comes out. When EN falls before the first edge, no edge comes out.
+- A stop is a falling edge at which EN is low. RUN falls with CLK there, which clears the start delay and parks the bank, so the next rise of EN is followed by a whole start-up, counted from that rise. After a stop the start-up is S64(vdd, temp) s(code) times the table's restart ratio, because the bank then starts from its state after running rather than from the parked state of power-up. EN low only between two falling edges leaves RUN high and CLK as it was.
 
 With EN low, CLK and READY are low. An unknown TRIM while the clock runs stops the simulation, and so does a table that is missing, short or cannot be read.
 
@@ -35,10 +36,11 @@ The bench writes the table, and `#` starts a comment line.
 |---|---|
 | point | supply (V), temperature (C), settled period (ns), duty cycle (%), start-up from EN to the first full-swing CLK edge (ns), first three periods over the settled one |
 | trim | code, period over its code-64 value, start-up over its code-64 value |
+| restart | start-up after a stop over the start-up from power-up, at most one line |
 
-There are nine point lines, ordered by temperature and then by supply, on a full grid (1.08, 1.2 and 1.32 V by -40, 27 and 125 C). There are at least two trim lines with rising codes (0, 32, 64 and 127 from the bench). The settled period is the mean of two CLK periods that begin 0.9 us after EN at code 64, or later in proportion to the expected period at other codes.
+There are nine point lines, ordered by temperature and then by supply, on a full grid (1.08, 1.2 and 1.32 V by -40, 27 and 125 C). There are at least two trim lines with rising codes (0, 32, 64 and 127 from the bench). Without a restart line the ratio is 1. The settled period is the mean of two CLK periods that begin 0.9 us after EN at code 64, or later in proportion to the expected period at other codes.
 
-`make model` writes the tables of the five corners with the model bench in full (`benches/model.py`, 14 transistor runs a corner) and copies them to `model/tables/`. The tables there were written by it on commit a881dbd; the circuit has not changed since.
+`make model` writes the tables of the five corners with the model bench in full (`benches/model.py`, 14 transistor runs a corner) and copies them to `model/tables/`. The tables there were written by it on commit a881dbd; the circuit has not changed since. The restart lines of tt, slow and fast were added from `benches/restart.py` on commit 2b4b747.
 
 ## Accuracy
 
@@ -53,6 +55,31 @@ The model bench simulates the transistors at two points that are off the table i
 | fs | -0.39% | -0.28% | 0.04 points | 0.32% | 0.66 points |
 
 The worst period error is 0.62% (sf), and most of it is the curvature of the trim law between the tabulated codes (codes 0, 32, 64 and 127 read period ratios of 0.568, 0.779, 1 and 1.407 at tt). The start-up and first-period errors are printed by the bench and judged by no row. The tables are from runs without mismatch, and the untrimmed frequency has a sigma of 1.2% from mismatch (freq_sigma), which the model leaves out.
+
+### Restart
+
+`benches/restart.py` drops EN for 20, 50, 100 and 200 ns, from 10 ns before the first CLK falling edge that comes 1 us after EN (code 64, at the corner's own supply and temperature), and measures the gap from the last CLK falling edge to the first rising edge after EN rises again, on the transistors and on the model with the committed table. The edge is predicted from the model's own clock, and the transistor runs found it 8.3 to 9.9 ns after EN fell. In every run RUN fell to ground at the stop. `make restart` runs the bench at the five corners.
+
+The transistor runs are from the bench of commit 2b4b747 (drawn core). The model before is that of b98dafd. The model after is that of 2fdf4cf, in a bench run on that commit at tt, and at slow and fast run alone against the same transistor waveforms. Differences are the model less the transistors.
+
+| Corner | Drop | Transistor gap | Model gap before | Difference before | Model gap after | Difference after |
+|---|---|---|---|---|---|---|
+| tt | 20 ns | 665.6 ns | 662.5 ns | -3.1 ns | 678.3 ns | +12.7 ns |
+| tt | 50 ns | 701.7 ns | 671.4 ns | -30.3 ns | 708.3 ns | +6.6 ns |
+| tt | 100 ns | 755.8 ns | 721.4 ns | -34.4 ns | 758.3 ns | +2.5 ns |
+| tt | 200 ns | 858.8 ns | 821.4 ns | -37.4 ns | 858.3 ns | -0.5 ns |
+| slow | 20 ns | 778.5 ns | 860.3 ns | +81.9 ns | 806.4 ns | +28.0 ns |
+| slow | 50 ns | 817.1 ns | 865.6 ns | +48.5 ns | 836.4 ns | +19.4 ns |
+| slow | 100 ns | 875.8 ns | 915.6 ns | +39.7 ns | 886.4 ns | +10.6 ns |
+| slow | 200 ns | 986.6 ns | 1015.6 ns | +29.0 ns | 986.4 ns | -0.1 ns |
+| fast | 20 ns | 542.1 ns | 549.6 ns | +7.5 ns | 543.3 ns | +1.1 ns |
+| fast | 50 ns | 576.0 ns | 561.8 ns | -14.2 ns | 573.3 ns | -2.7 ns |
+| fast | 100 ns | 626.8 ns | 611.8 ns | -15.0 ns | 623.3 ns | -3.5 ns |
+| fast | 200 ns | 725.0 ns | 711.8 ns | -13.3 ns | 723.3 ns | -1.7 ns |
+
+The worst difference fell from 37.4 to 12.7 ns at tt, from 81.9 to 28.0 ns at slow and from 15.0 to 3.5 ns at fast. The restart ratio is taken from the 200 ns drop, so the rest grows as the drop gets shorter: the transistors restart sooner after a short stop, by 13 ns at tt and 28 ns at slow for 20 ns against 200 ns. doc/notes/model-restart.md has the cause.
+
+With `--edge rise` the drops span a rising edge instead. On commit 2fdf4cf at tt, a 20 ns drop that ends 21 ns before the next falling edge left RUN above 98% of VDD and the gap at one low phase (31.08 ns on the transistors, 31.10 ns on the model). A 50 ns drop, which lasts 9 ns past that falling edge, let the high phase out, and the clock then restarted 655.1 ns after EN (668.3 ns on the model).
 
 ## Use
 
@@ -71,5 +98,6 @@ cd benches && python3 -c "import model; print(model.model_periods('../model/tabl
 ## Limits
 
 - Supply ramps with EN high and the power-up clear are not modelled. EN must stay low until VDD is in range, as the README of the IP says.
-- A restart soon after a stop takes the full start-up of the table, which was measured from a long stop. A restart from a short stop has not been compared with the transistors.
+- The restart ratio is taken at the corner's own supply and temperature and code 64, and applied at every point and code. It was measured for drops of up to 200 ns, and at tt a 1000 ns drop restarted within 0.3% of it. The sf and fs tables have no restart line.
+- A table written by `make model` has no restart line, because `benches/model.py` does not measure one.
 - The first three period ratios are taken at code 64 for every code. At code 0 the transistors' first periods are up to 2.4% short, against 0.2% at code 64 (tt, 1.2 V, 27 C).
