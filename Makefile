@@ -100,15 +100,22 @@ drift-mismatch: layout rtl
 		--at temp=27 --at vdd=1.2 --out build/drift_mismatch/$(CORNER) | tee build/drift-mismatch-$(CORNER).log
 
 # The model bench at every corner in full, writing each corner's table, with the tables copied to
-# model/tables/. It takes about 60 CPU-minutes a corner, so CI runs the model bench on the committed
-# tables, at its check points only.
+# model/tables/, and the restart ratio of each table from the restart bench's 200 ns drop. It takes
+# about 60 CPU-minutes a corner, so CI runs the model bench on the committed tables, at its check
+# points only.
 model: layout rtl
 	python3 benches/scratch.py build/model/quorx_model.toml --bench model_tables --script model
+	python3 benches/scratch.py build/model/quorx_restart.toml --bench restart --arguments="--drops 200"
 	for corner in $(CORNERS); do \
-		signoff sim build/model/quorx_model.toml model_tables --corner $$corner --samples 0 \
-			--out build/model/$$corner > build/model/$$corner.log 2>&1 || exit 1; \
-		cp build/model/$$corner/spec/model_tables/$$corner/$$corner.tbl model/tables/; \
-	done; grep -h '^model_tables ' build/model/*.log
+		( signoff sim build/model/quorx_model.toml model_tables --corner $$corner --samples 0 \
+			--out build/model/$$corner > build/model/$$corner.log 2>&1 && \
+		cp build/model/$$corner/spec/model_tables/$$corner/$$corner.tbl model/tables/ && \
+		signoff sim build/model/quorx_restart.toml restart --corner $$corner --samples 0 \
+			--out build/model/restart_$$corner > build/model/restart_$$corner.log 2>&1 && \
+		sed -n 's/^restart [a-z]*: .*restart_ratio=\([0-9.e+-]*\).*/restart \1/p' build/model/restart_$$corner.log \
+			>> model/tables/$$corner.tbl && grep -q '^restart ' model/tables/$$corner.tbl ) & \
+	done; wait; grep -h '^model_tables ' build/model/*.log; \
+	for corner in $(CORNERS); do grep -q '^restart ' model/tables/$$corner.tbl || exit 1; done
 
 # EN dropped for 20 to 200 ns across a CLK falling edge, transistors against the model on the
 # committed tables, one corner after another so that no more than two transients run at once.

@@ -38,7 +38,7 @@ The bench writes the table, and `#` starts a comment line.
 | trim | code, period over its code-64 value, start-up over its code-64 value |
 | restart | start-up after a stop over the start-up from power-up, at most one line |
 
-There are nine point lines, ordered by temperature and then by supply, on a full grid (1.08, 1.2 and 1.32 V by -40, 27 and 125 C). There are at least two trim lines with rising codes (0, 32, 64 and 127 from the bench). Without a restart line the ratio is 1. The settled period is the mean of two CLK periods that begin 0.9 us after EN at code 64, or later in proportion to the expected period at other codes.
+There are nine point lines, ordered by temperature and then by supply, on a full grid (1.08, 1.2 and 1.32 V by -40, 27 and 125 C). There are at least two trim lines with rising codes (0, 32, 64 and 127 from the bench). Without a restart line the ratio is 1. The settled period is the mean of two CLK periods that begin 0.9 us after EN, after the clock's fine settling time at every corner (row settle_fine), or later in proportion to the expected period above code 64.
 
 `make model` writes the tables of the five corners with the model bench in full (`benches/model.py`, 14 transistor runs a corner) and copies them to `model/tables/`. The tables there were written by it on commit a881dbd; the circuit has not changed since. The restart lines of tt, slow and fast were added from `benches/restart.py` on commit 2b4b747.
 
