@@ -9,7 +9,7 @@ Quorx whole oscillator from enable at code 64, long run
 .control
 set wr_singlescale
 set wr_vecnames
-tran 300p 4u 0 300p
+tran 300p 3u 0 300p
 wrdata clk.txt v(clk)
 .endc
 .end

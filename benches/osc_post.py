@@ -12,9 +12,10 @@ import ready_current
 from oscmeas import MeasureError, crossings, duty_pct, falling_edges, frequency_mhz, print_figures, read_wrdata, rising_edges
 
 EN_RISE = 100e-9
-STOP = 1.4e-6
-LONG_STOP = 4e-6
+STOP = 1.25e-6
+LONG_STOP = 3e-6
 WINDOW = (0.9e-6, STOP)
+IDD_WINDOW = (0.9e-6, 1.2125e-6)   # the deck's window of its supply current, 5 periods at 16 MHz
 SETTLED_PCT = 0.5
 FINE_PCT = 0.05
 END_PERIODS = 4      # CLK periods at the end of a run that give its final period
@@ -155,7 +156,7 @@ def supply_figures(folder, times, values, vdd):
     rises = [time for time in ready_current.rising_points(points) if time > EN_RISE]
     if len(rises) < READY_EDGE + 10:
         raise MeasureError(f"the READY gates' clock has {len(rises)} rising edges, {READY_EDGE + 10} needed")
-    windows = {"counting": WINDOW, "ready": (rises[READY_EDGE + 1], rises[READY_EDGE + 9])}
+    windows = {"counting": IDD_WINDOW, "ready": (rises[READY_EDGE + 1], rises[READY_EDGE + 9])}
     figures = ready_current.currents_ua(folder, os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
                                         points, EN_RISE, windows)
     (counting, counting_level), (ready, ready_level) = figures["counting"], figures["ready"]
