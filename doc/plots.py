@@ -78,8 +78,11 @@ def plot_trim(spec, out):
     if not corners:
         raise MeasureError(f"no finished trim sweep under {spec}")
     for corner in corners:
-        rows = read_csv(bench_folders(spec, "trim", corner)[0] / "trim.csv")
-        axis.plot([int(row["code"]) for row in rows], [float(row["freq_mhz"]) for row in rows], lw=1, label=corner)
+        # CI's trim bench holds the codes of the carry steps and of its search; a sweep holds all 128.
+        rows = [row for row in read_csv(bench_folders(spec, "trim", corner)[0] / "trim.csv") if row.get("run", "steps") == "steps"]
+        rows.sort(key=lambda row: int(row["code"]))
+        axis.plot([int(row["code"]) for row in rows], [float(row["freq_mhz"]) for row in rows], lw=1, marker=".", ms=2,
+                  label=corner)
     axis.axhline(16, color="0.5", lw=0.5)
     axis.set_xlabel("TRIM code", fontsize=8)
     axis.set_ylabel("CLK at 1.2 V, 27 C (MHz)", fontsize=8)
