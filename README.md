@@ -11,7 +11,7 @@ Quorx is a 16 MHz relaxation oscillator for IHP SG13G2 that clocks a chip's alwa
               └────────────────────┴─────────────────────────┴───────────────────────────────────────────┘
 ```
 
-The period is T = 2 C dV / I_C + 2 t_d. The trim code sets the converter's resistor to 118 + code units, so I_C falls as the code rises and the period grows with it. The window current P3 is a fixed part of 120 steps plus the code in binary bits, all steered into N1's source, so dV = k I_B R_S keeps its value at every code while I_B follows the resistor. By design the period would then follow 120 + code; the transistors give a steeper law (0.568 and 1.407 of code 64's period at codes 0 and 127), which the trim procedure uses (doc/trim.rst). A PTAT current drawn from N1's source while charging shrinks the window as the trigger's overshoot grows with temperature.
+The period is T = 2 C dV / I_C + 2 t_d. The trim code sets the converter's resistor to 118 + code units, so I_C falls as the code rises and the period grows with it. The window current P3 is a fixed part of 120 steps plus the code in binary bits, all steered into N1's source, so dV = k I_B R_S keeps its value at every code while I_B follows the resistor. By design the period would then follow 120 + code. The transistors give a steeper law (0.568 and 1.407 of code 64's period at codes 0 and 127), which the trim procedure uses (doc/trim.rst). A PTAT current drawn from N1's source while charging shrinks the window as the trigger's overshoot grows with temperature.
 
 When EN rises, the bank comes up from its parked bias and CLK is held for sixteen core periods while the converter corrects it, so the first CLK period is a whole one. When EN falls, CLK finishes its high phase and stays low, and once EN has been low for about 0.4 us a clear holds the divider in its stopped state. The same clear holds CLK low while VDD ramps up with EN low.
 
