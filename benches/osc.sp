@@ -9,7 +9,7 @@ Quorx whole oscillator from enable at code 64
 .control
 set wr_singlescale
 set wr_vecnames
-tran 300p 1.25u 0 300p
+tran 300p 1.3u 0 300p
 wrdata clk.txt v(clk)
 wrdata ptat.txt v(xdut.xtrig.pr)
 
@@ -18,7 +18,7 @@ wrdata ptat.txt v(xdut.xtrig.pr)
 meas tran idd_avg avg i(vsupply) from=0.9u to=1.2125u
 let idd_core_ua = -idd_avg*1e6
 echo "idd_core_ua = $&idd_core_ua"
-meas tran vbp_pp pp v(xdut.vbp) from=0.9u to=1.25u
+meas tran vbp_pp pp v(xdut.vbp) from=0.9u to=1.3u
 let vbp_ripple_mv = vbp_pp*1e3
 echo "vbp_ripple_mv = $&vbp_ripple_mv"
 meas tran vr_half when v(xdut.vr)=0.2 rise=1

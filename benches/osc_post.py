@@ -12,13 +12,13 @@ import ready_current
 from oscmeas import MeasureError, crossings, duty_pct, falling_edges, frequency_mhz, print_figures, read_wrdata, rising_edges
 
 EN_RISE = 100e-9
-STOP = 1.25e-6
+STOP = 1.3e-6
 LONG_STOP = 3e-6
 WINDOW = (0.9e-6, STOP)
 IDD_WINDOW = (0.9e-6, 1.2125e-6)   # the deck's window of its supply current, 5 periods at 16 MHz
 SETTLED_PCT = 0.5
 FINE_PCT = 0.05
-END_PERIODS = 4      # CLK periods at the end of a run that give its final period
+END_PERIODS = 2      # CLK periods at the end of the osc run that give its final period
 READY_EDGE = 34      # READY rises on this CLK rising edge from EN
 CORE_CURRENT = re.compile(r"^idd_core_ua\s*=\s*(\S+)\s*$", re.MULTILINE)
 
@@ -124,7 +124,7 @@ def clock_figures(times, values, vdd):
 def long_figures(times, values, vdd):
     """Fine settling against the end of a long run, and how far the osc bench's window reads from it."""
     rises = rising_edges(times, values, vdd)
-    fine_us, final = settle_fine_us(rises, 2 * END_PERIODS)
+    fine_us, final = settle_fine_us(rises, 8)
     edges = [time for time in rises if WINDOW[0] <= time <= WINDOW[1]]
     if len(edges) < 5:
         raise MeasureError(f"{len(edges)} CLK rising edges between {WINDOW[0] * 1e6} and {WINDOW[1] * 1e6} us, 5 needed")

@@ -232,7 +232,7 @@ def test_fine_settling_reads_a_double_period():
 
 
 @pytest.mark.parametrize("edges, message", [
-    (clock_edges(0.7e-6, [PERIOD] * 5), "7 needed"),
+    (clock_edges(0.7e-6, [PERIOD] * 3), "5 needed"),
     (clock_edges(0.7e-6, [PERIOD] * 6 + [1.002 * PERIOD]), "has not settled"),
 ])
 def test_fine_settling_refuses_short_or_unsettled_runs(edges, message):
