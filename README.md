@@ -119,7 +119,9 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 
 ### Crossings
 
-`make crossings` ran on commit b3a5ecf (the drawn core as above): trig, rs, div, loop and osc at each of ten crossings, fifty runs. Every block worked at every crossing: ramp_chatter 0, the window 89.6 to 121.8 mV, the converter's phase margin 64.7 to 80.4 deg, last_pulse at least 99.88%, and osc started in 0.56 to 0.70 us, settled within 0.93 us with a first period of at least 98.5%, and ran at 14.52 to 18.60 MHz at code 64. It reported 13 runs with a missed row:
+The loop bench with the bank on both sides of the break ran at the ten crossings of `benches/crossings.py` on commit fe82123, the compensated converter: the phase margin was 61.0 to 69.1 deg (least at sf and fs, 125 C, 1.08 V, and 64.8 deg at ss, -40 C, 1.32 V with bcs passives), with the crossover at 0.80 to 4.18 MHz. The other benches of `make crossings` were not rerun on the compensated converter.
+
+`make crossings` ran on commit b3a5ecf (the drawn core as above): trig, rs, div, loop and osc at each of ten crossings, fifty runs. Every block worked at every crossing: ramp_chatter 0, the window 89.6 to 121.8 mV, the converter's phase margin 64.7 to 80.4 deg on the first loop bench, which left the bank off the amplifier's side of the break, last_pulse at least 99.88%, and osc started in 0.56 to 0.70 us, settled within 0.93 us with a first period of at least 98.5%, and ran at 14.52 to 18.60 MHz at code 64. It reported 13 runs with a missed row:
 
 | Crossing | Row | Figure | Note |
 |---|---|---|---|
