@@ -135,31 +135,21 @@ The loop bench with the bank on both sides of the break ran at the ten crossings
 
 `make drift-mismatch` ran on commit 758a41f (the drawn core as above, the same circuit as the CI run of the table): drift at the fast corner with 10 fixed-seed mismatch samples, each trimmed at 27 C and 1.2 V (codes 76 to 81, 15.93 to 16.03 MHz). The worst deviation of the ten samples was 1.32 to 3.02% (sigma 0.45%), against 1.74% without mismatch. The worst sample (6) read -3.02% at -40 C and 1.08 V, which leaves 0.98% of margin on the 4% row in that sample. The samples spread most at -40 C (sigma 0.58 to 0.66%) and at 125 C (0.38 to 0.51%) and least at 27 C (0.09 to 0.12%), as a mismatch that tilts the period against temperature would make them; design review row 17 names one such term, the PTAT share's mismatch, whose fix is not built (`signoff/pending`). Which devices carry the spread was not run.
 
-### Trim sweep against settled runs
+### Trim: the full sweep and CI's held codes
 
-The trim bench now takes its code changes from a sequencer clocked by the core (doc/notes/trim-sweep-settle.md). `make trim-check` ran on the sweeps of `signoff sim trim` at the five corners with every code held two core periods: the chosen code and codes 32, 64 and 96 were within 0.12% of the settled runs at every corner, but code 1 missed 0.2% at tt (0.212%), slow (0.297%) and fs (0.229%), within it at sf (0.164%) and fast (largest step at 31 to 32, within 0.12%). Codes below 32 now hold three periods. The trim-check target's commands, run at the five corners on the sweeps of the clean-clone CI run of commit 4f06673 (`--table` on that run's trim.csv, relative tolerance 1e-4 as in that run), read every code within 0.2%:
+`make trim-sweep` ran on commit f43b0e0 (the compensated converter and the start delay's counter; the OTA's replica switch that came after changes no period): all 128 codes at 27 C and 1.2 V, swept upwards and downwards on the core's edges and read as the mean of both directions.
 
-| Corner | Chosen code | Worst error, mean of both directions | Upward alone | Downward alone | Largest step, swept and settled |
-|---|---|---|---|---|---|
-| tt | 65 | 0.120% (code 4) | +0.62% | -0.41% | 1.10% and 0.99% (code 4 to 5) |
-| slow | 51 | 0.125% (code 4) | +0.67% | -0.45% | 1.17% and 1.07% (code 4 to 5) |
-| fast | 80 | 0.105% (code 32) | +0.47% | -0.26% | 1.28% and 1.37% (code 31 to 32) |
-| sf | 58 | 0.126% (code 4) | +0.54% | -0.33% | 1.12% and 1.02% (code 4 to 5) |
-| fs | 70 | 0.156% (code 4) | +0.73% | -0.47% | 1.12% and 0.98% (code 4 to 5) |
+| Corner | Chosen code | Frequency | Code 64 | Code 127 | Code 0 | Largest step | Next largest |
+|---|---|---|---|---|---|---|---|
+| tt | 65 | 15.989 MHz | 16.092 MHz | 11.431 MHz | 28.296 MHz | 1.25% (0 to 1) | 1.13% (63 to 64) |
+| slow | 52 | 15.947 MHz | 14.620 MHz | 10.270 MHz | 25.491 MHz | 1.26% (0 to 1) | 1.15% (4 to 5) |
+| fast | 80 | 15.971 MHz | 17.640 MHz | 12.612 MHz | 30.935 MHz | 1.34% (31 to 32) | 1.30% (63 to 64) |
+| sf | 58 | 16.034 MHz | 15.363 MHz | 10.920 MHz | 27.099 MHz | 1.21% (0 to 1) | 1.11% (63 to 64) |
+| fs | 70 | 15.999 MHz | 16.645 MHz | 11.810 MHz | 29.223 MHz | 1.21% (0 to 1) | 1.13% (63 to 64) |
 
-The table below is the earlier one, of the fixed-time sweep.
+At every corner the sweep's largest step is one that CI's trim bench holds (0 to 1 or 31 to 32), and no step went backwards. CI's bench holds both codes of the carry into every bit at the low and the high end of its class, each until settled (doc/notes/trim-steps.md). It reads carries larger than the sweep does, because the mean of the two directions cancels the converter's lag only where the steps on both sides of a code are equal: at tt on commit 0ec49fa (before the compensation) the held codes read 1.44% from 15 to 16, where the sweep of commit 4f06673 read 1.10% at most. CI's figures are in the results above.
 
-`make trim-check TABLES=...` ran on commit 2793aa0, the same circuit and benches as 3f0053a, with the sweep tables of the CI run of 3f0053a above (the commands of the target, corner by corner as each table was written): at each corner, settled single-code runs at 27 C and 1.2 V (16 core periods after 1.5 us) at the chosen code, codes 32, 64 and 96 and both codes of the sweep's largest step, against the sweep's readings of those codes. Every reading is within 0.2% of its settled run:
-
-| Corner | Chosen code | Worst error, mean of both directions | Upward alone | Downward alone | Largest step, swept and settled |
-|---|---|---|---|---|---|
-| tt | 65 | 0.131% (code 32) | +0.45% | -0.40% | 1.13% and 1.04% (code 0 to 1) |
-| slow | 52 | 0.103% (code 8) | +0.59% | -0.43% | 1.17% and 1.05% (code 8 to 9) |
-| fast | 80 | 0.135% (code 32) | +0.42% | -0.18% | 1.23% and 1.37% (code 31 to 32) |
-| sf | 58 | 0.186% (code 63) | +0.41% | +0.26% | 1.12% and 0.95% (code 63 to 64) |
-| fs | 70 | 0.154% (code 7) | +0.41% | -0.70% | 1.11% and 0.97% (code 6 to 7) |
-
-The upward and downward columns are the signed worst of each transient alone at the same codes: the upward sweep alone would miss 0.2% at every corner and the downward one at four of the five, which is why the sweep runs both (doc/notes/trim-sweep-settle.md). A step here is the change from the step code to the next as a share of the step code's frequency. The swept largest step differs from the settled one by up to 0.17 points (sf), within the 0.2% of each code's reading; trim_step is met by 0.6% or more either way.
+The sequenced sweep itself was checked against settled single-code runs with `make trim-check` on the sweeps of the clean-clone CI run of commit 4f06673 (before the compensation): the chosen code and codes 32, 64 and 96 and both codes of the largest step were within 0.2% at every corner (worst 0.120% tt, 0.125% slow, 0.105% fast, 0.126% sf, 0.156% fs), where the upward transient alone read +0.47 to +0.73% and the downward one -0.26 to -0.47%. An earlier check of the fixed-time sweep on commit 2793aa0 read within 0.2% as well (doc/notes/trim-sweep-settle.md). `make trim-check` was not rerun on the sweep above.
 
 ## Use
 
