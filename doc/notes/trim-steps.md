@@ -38,3 +38,7 @@ On that converter the period still rings after a jump (+0.8% and then -0.15% two
 after the jump to code 111), and after a one-code step the last periods before the change
 converge to about 0.02% of each other. The search's first code (held from EN) and the same code
 held after a one-code step agree within 0.07% (code 63, 16.255 and 16.245 MHz).
+
+`make trim-sweep` on commit f43b0e0 (compensated converter) put the largest step of the full
+sweep at 0 to 1 at tt, slow, sf and fs and at 31 to 32 at fast (1.21 to 1.34%), both among the
+held steps (README).
