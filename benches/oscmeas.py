@@ -184,11 +184,13 @@ def sequenced_trim(direction, go):
     return lines
 
 
-def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="clk", control=(), after=(), fixture=None):
+def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="clk", control=(), after=(), fixture=None,
+               save=()):
     """Write a transient deck that saves one node, or a list of nodes, with wrdata. Returns the data file.
 
     control holds .control lines that come before the transient (a stop condition), after those that
-    follow it (measures), and fixture the files that stand in for the bench fixture."""
+    follow it (measures), fixture the files that stand in for the bench fixture, and save the
+    vectors that those measures need beside the nodes."""
     nodes = [node] if isinstance(node, str) else list(node)
     vectors = " ".join(f"v({name})" for name in nodes)
     pdk_root = os.environ.get("PDK_ROOT")
@@ -211,7 +213,7 @@ def write_deck(path, corner, title, trim, stop, max_step, overrides=(), node="cl
         "* TRIM INPUTS",
         *trim,
         "",
-        f".save {vectors}",
+        f".save {' '.join([vectors, *save])}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

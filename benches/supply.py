@@ -46,7 +46,8 @@ def split_run(corner, code, name):
         measures += [f"meas tran idd_{block} avg i(vblock_{block}) from={WINDOW[0]:.6e} to={WINDOW[1]:.6e}",
                      f'echo "block {block} = $&idd_{block}"']
     data = oscmeas.write_deck(deck, corner, f"Quorx supply by block, code {code}", oscmeas.dc_trim(code), WINDOW[1],
-                              300e-12, after=measures, fixture=[folder / "quorx_split.sp", folder / "fixture_split.inc"])
+                              300e-12, after=measures, fixture=[folder / "quorx_split.sp", folder / "fixture_split.inc"],
+                              save=[f"i(vblock_{block})" for block in blocks])
     oscmeas.run_ngspice(deck)
     log = deck.with_suffix(".log").read_text(errors="replace")
     currents = {}
