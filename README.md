@@ -131,9 +131,15 @@ The loop bench with the bank on both sides of the break ran at the ten crossings
 | sf, 125 C, 1.32 V | supply_current | 80.4 uA | as above |
 | fs, 125 C, 1.32 V | supply_current | 80.8 uA | as above |
 
+### Drift read after the clock has settled
+
+The old converter rang after EN, and drift read its two core periods from 0.9 us, inside the ring. Drift at slow on the grid points 27 C and 125 C at 1.08 V and the trim point, the circuit of commit 4c63d22 with the old OTA put back (scratch copy), read -2.37% and -2.49% at 0.9 us but -2.04% and -3.44% from 2 us. With the compensated converter, which has settled by 0.82 us at slow, the same points read -2.08% and -3.49% at 0.9 us. So freq_deviation at slow was read about 1% low before, and it is 3.49% (0.51% of margin on the 4% row). The clean-clone CI run gives the five corners in the results above. The model's tables moved by less: `make model` on commit 4c63d22 read model_period 0.30% tt, 0.43% slow, 0.50% fast, 0.35% sf and 0.41% fs, against 0.31, 0.16, 0.49, 0.62 and 0.39% on the tables of commit a881dbd.
+
 ### Drift with mismatch
 
-`make drift-mismatch` ran on commit 758a41f (the drawn core as above, the same circuit as the CI run of the table): drift at the fast corner with 10 fixed-seed mismatch samples, each trimmed at 27 C and 1.2 V (codes 76 to 81, 15.93 to 16.03 MHz). The worst deviation of the ten samples was 1.32 to 3.02% (sigma 0.45%), against 1.74% without mismatch. The worst sample (6) read -3.02% at -40 C and 1.08 V, which leaves 0.98% of margin on the 4% row in that sample. The samples spread most at -40 C (sigma 0.58 to 0.66%) and at 125 C (0.38 to 0.51%) and least at 27 C (0.09 to 0.12%), as a mismatch that tilts the period against temperature would make them; design review row 17 names one such term, the PTAT share's mismatch, whose fix is not built (`signoff/pending`). Which devices carry the spread was not run.
+`make drift-mismatch CORNER=slow POINTS="-40,1.08 125,1.08"` ran on commit 4c63d22's circuit (compensated converter): 10 fixed-seed samples, each trimmed at 27 C and 1.2 V (codes 45 to 53). The worst deviation of the ten samples was 2.96 to 3.87% (sigma 0.30%), against 3.49% without mismatch, so the worst sample is 0.13% inside the 4% row, short of the 1% aimed at. At 125 C, 1.08 V the samples read -2.96 to -3.87% (sigma 0.27%), at -40 C, 1.08 V -0.81 to -3.86% (sigma 0.87%). The devices that carry the spread are not yet named, and none is enlarged (`signoff/pending`).
+
+Earlier, `make drift-mismatch` ran at fast on commit 758a41f (the old converter, read inside its ring): worst deviation 1.32 to 3.02% over 10 samples (sigma 0.45%), against 1.74% without mismatch, the samples spreading most at -40 C (sigma 0.58 to 0.66%) and at 125 C (0.38 to 0.51%). It was not rerun on the compensated converter.
 
 ### Trim: the full sweep and CI's held codes
 

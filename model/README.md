@@ -40,21 +40,21 @@ The bench writes the table, and `#` starts a comment line.
 
 There are nine point lines, ordered by temperature and then by supply, on a full grid (1.08, 1.2 and 1.32 V by -40, 27 and 125 C). There are at least two trim lines with rising codes (0, 32, 64 and 127 from the bench). Without a restart line the ratio is 1. The settled period is the mean of two CLK periods that begin 0.9 us after EN, after the clock's fine settling time at every corner (row settle_fine), or later in proportion to the expected period above code 64.
 
-`make model` writes the tables of the five corners with the model bench in full (`benches/model.py`, 14 transistor runs a corner) and copies them to `model/tables/`. The tables there were written by it on commit a881dbd; the circuit has not changed since. The restart lines of tt, slow and fast were added from `benches/restart.py` on commit 2b4b747.
+`make model` writes the tables of the five corners with the model bench in full (`benches/model.py`, 14 transistor runs a corner), copies them to `model/tables/`, and adds each table's restart line from the restart bench's 200 ns drop (`benches/restart.py --drops 200`). The tables there were written by it on commit 4c63d22, the compensated converter and the start delay's counter, which is the circuit that ships.
 
 ## Accuracy
 
-The model bench simulates the transistors at two points that are off the table in supply, temperature and code (1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20), runs the model there from the table, and measures both settled periods in the same window. The row model_period allows 2%. In CI the bench takes the committed table of each corner (`benches/model.py --tables model/tables`), so it judges the tables that ship with the model against the circuit as it is, and a circuit change that moves the period fails the row until `make model` is run again. `make model` runs the same check on the table that it has just written. The figures below are from `make model` on commit a881dbd; the clean-clone CI runs give their own under the datasheet's results.
+The model bench simulates the transistors at two points that are off the table in supply, temperature and code (1.14 V, -7 C, code 96 and 1.26 V, 76 C, code 20), runs the model there from the table, and measures both settled periods in the same window. The row model_period allows 2%. In CI the bench takes the committed table of each corner (`benches/model.py --tables model/tables`), so it judges the tables that ship with the model against the circuit as it is, and a circuit change that moves the period fails the row until `make model` is run again. `make model` runs the same check on the table that it has just written. The figures below are from `make model` on commit 4c63d22; the clean-clone CI runs give their own under the datasheet's results.
 
 | Corner | Period error at 1.14 V, -7 C, code 96 | Period error at 1.26 V, 76 C, code 20 | Duty cycle error | Start-up error | First periods error |
 |---|---|---|---|---|---|
-| tt | -0.31% | +0.30% | 0.03 points | 0.73% | 0.44 points |
-| slow | -0.08% | +0.16% | 0.02 points | 1.58% | 0.17 points |
-| fast | -0.43% | -0.49% | 0.03 points | 2.69% | 0.93 points |
-| sf | -0.22% | +0.62% | 0.03 points | 3.25% | 0.57 points |
-| fs | -0.39% | -0.28% | 0.04 points | 0.32% | 0.66 points |
+| tt | -0.30% | +0.15% | 0.01 points | 1.33% | 1.27 points |
+| slow | -0.13% | +0.43% | 0.01 points | 1.09% | 1.39 points |
+| fast | -0.45% | -0.50% | 0.01 points | 2.09% | 1.33 points |
+| sf | -0.22% | +0.35% | 0.01 points | 2.80% | 1.39 points |
+| fs | -0.41% | -0.21% | 0.01 points | 1.10% | 1.49 points |
 
-The worst period error is 0.62% (sf), and most of it is the curvature of the trim law between the tabulated codes (codes 0, 32, 64 and 127 read period ratios of 0.568, 0.779, 1 and 1.407 at tt). The start-up and first-period errors are printed by the bench and judged by no row. The tables are from runs without mismatch, and the untrimmed frequency has a sigma of 1.2% from mismatch (freq_sigma), which the model leaves out.
+The worst period error is 0.50% (fast), and most of it is the curvature of the trim law between the tabulated codes (codes 0, 32, 64 and 127 read period ratios of 0.568, 0.779, 1 and 1.407 at tt). The start-up and first-period errors are printed by the bench and judged by no row. The tables are from runs without mismatch, and the untrimmed frequency has a sigma of 1.2% from mismatch (freq_sigma), which the model leaves out.
 
 ### Restart
 
