@@ -50,7 +50,7 @@ With EN low the bank is parked, the capacitor is reset and CLK and READY are low
 is the row en_low_current below. When EN rises, the bias and the bank start within about 0.2 us,
 the divider holds CLK for sixteen core periods while the converter settles, and the first CLK
 edge follows (row startup). Every CLK period is within 0.5% of the settled one by the time given in
-row settle. READY passes EN's release through two flops on CLK and rises after 32 more cycles, so it
+row settle, and within 0.05% of its final value by the time given in row settle_fine. READY passes EN's release through two flops on CLK and rises after 32 more cycles, so it
 rises 33 periods (about 2.1 us) after the first CLK edge, well after the clock has settled (rows
 ready_after_settle and ready_error).
 
@@ -102,7 +102,8 @@ extracted from their layouts (capacitance only), and quorx_ota, quorx_vi and quo
 schematics with estimated wire loads. signoff calls such a mixed run "on the schematic". The trim
 and drift rows are taken at 27 C and 1.2 V, where the part is trimmed, and drift then runs 1.08 to
 1.32 V at -40, 27 and 125 C. freq_sigma comes from 30 fixed-seed mismatch samples at tt. READY is
-the RTL of ``rtl/quorx_ready.sv``, run in Icarus inside the ngspice runs. The logic and flow rows
+the RTL of ``rtl/quorx_ready.sv``, run in Icarus inside the ngspice runs, and its current comes from
+its gates, synthesised to the kit's cells and simulated on a copy of each run's CLK. The logic and flow rows
 come from Icarus and the OpenROAD flow. The model row compares the real-number model with the
 transistors at two points of each corner off the model's tables. In CI its bench takes the
 committed tables of ``model/tables/``, and ``make model`` writes them (Model section).
@@ -116,11 +117,18 @@ freq_deviation. The stretch rows gate nothing.
 Supply current
 --------------
 
-The running current at 1.2 V, 27 C and code 64 is the row supply_current (typical). The current is
-highest at ss, -40 C and 1.32 V with bcs passives, where the crossings run of commit b3a5ecf read
-86.2 uA, so 90 uA is the maximum over conditions. A part trimmed to a low code draws more, because
-the resistor-defined currents scale as 1 / (118 + code). The stop current with EN low is the row
-en_low_current, highest at fast (leakage at 125 C).
+The running current at 1.2 V, 27 C and code 64 is the row supply_current (typical). It is the IP's
+own current with READY high: the analog blocks and the divider, whose CLK driver charges the
+clock-tree root's input and its wire, and READY's gates, whose clock is held once READY is set. The
+clock-tree root itself is not counted. While READY counts its 32 cycles after EN, the gates draw
+about 3.7 uA more at tt (row supply_counting). A part trimmed to a low code draws more, because the
+resistor-defined currents scale as 1 / (118 + code). The highest current seen over conditions was
+86.2 uA, at ss, -40 C and 1.32 V with bcs passives (crossings run of commit b3a5ecf, before the
+IP's own current was separated from the root's, which draws about 0.8 uA), so 90 uA is the maximum
+over conditions. The stop current with EN low is the row en_low_current, highest at fast (leakage at
+125 C), and READY's gates add their leakage to it.
+
+.. include:: supply.rst
 
 Curves
 ------
@@ -133,7 +141,7 @@ table), and the dots are the transistor runs of the drift bench. The grey band i
 
 .. image:: plots/trim_law.png
 
-CLK against trim code at 27 C and 1.2 V, from the trim bench's sweep (transistors), at each of the five corners, from the run that ``results.rst`` names.
+CLK against trim code at 27 C and 1.2 V, at the codes of the carry steps that the trim bench holds (transistors), at each of the five corners, from the run that ``results.rst`` names. The period follows the trim law of doc/trim.rst.
 
 .. image:: plots/startup.png
 
@@ -201,27 +209,29 @@ off the tables in supply, temperature and code (row model_period, at most 2%).
      - Period error at 1.26 V, 76 C, code 20
      - period_error_pct
    * - tt
-     - -0.31%
-     - +0.30%
-     - 0.31
+     - -0.30%
+     - +0.15%
+     - 0.30
    * - slow
-     - -0.08%
-     - +0.16%
-     - 0.16
+     - -0.13%
+     - +0.43%
+     - 0.43
    * - fast
-     - -0.43%
-     - -0.49%
-     - 0.49
+     - -0.45%
+     - -0.50%
+     - 0.50
    * - sf
      - -0.22%
-     - +0.62%
-     - 0.62
+     - +0.35%
+     - 0.35
    * - fs
-     - -0.39%
-     - -0.28%
-     - 0.39
+     - -0.41%
+     - -0.21%
+     - 0.41
 
-These come from the model bench in the clean-clone CI run of commit 4f06673, on the committed
-tables of ``model/tables/``, which ``make model`` wrote on commit a881dbd (the same circuit); those
-runs read the same figures to the digits shown. Transistors and model are compared on the
-settled period, and the start-up is within 0.3 to 3.3% of the transistors at the same points.
+These come from ``make model`` on commit 4c63d22, which wrote the committed tables of
+``model/tables/`` from the circuit that ships and checked them at the two points of each corner.
+The clean-clone CI run checks the same tables (README). Transistors and model are compared on the
+settled period, and the start-up is within 1.1 to 2.8% of the transistors at the same points. After
+a stop the model restarts with the start-up of its table times the table's restart ratio
+(model/README.md).
