@@ -70,42 +70,47 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-Every figure in this table comes from the clean-clone run of `.ci/run` on commit 4f06673 (the trim sweep on its sequencer, the model bench on the committed tables, the simulator's relative tolerance at 1e-4), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. `doc/results.rst` holds every row at each corner from the same run. Its verdicts and run time are under Run budgets. The commit after it sets the relative tolerance to 3e-4, which reads every period 0.02 to 0.06% shorter (doc/notes/ci-time-limit.md); its CI run was not run here.
+Every figure in this table comes from the clean-clone run of `.ci/run` on commit 9c8cfc7 (the compensated converter, the start delay's counter, READY's clock gates and the held trim codes), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | oscillates_tt | 14.4 to 17.6 MHz | 16.08 MHz | tt | met |
 | freq_trimmed | 15.76 to 16.24 MHz | 15.99 MHz at code 65 | tt | met |
-| freq_deviation | within 4% | 1.14% tt, 2.45% slow, 1.74% fast, 1.72% sf, 0.86% fs | all five | met, at least 1.5% of margin at every corner |
-| freq_deviation_2pct (stretch) | within 2% | as above | all five | met except at slow |
-| freq_sigma | below 3% | 1.20% (30 fixed-seed samples) | tt | met |
-| trim_step | at most 2% | 1.12 to 1.30% | all five | met |
-| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.61 MHz and 25.49 to 30.96 MHz | all five | met |
-| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.62 to 17.66 MHz | all five | missed at slow and fast |
+| freq_deviation | within 4% | 1.12% tt, 3.49% slow, 2.15% fast, 1.67% sf, 0.78% fs | all five | met, 0.51% of margin at slow |
+| freq_deviation_2pct (stretch) | within 2% | as above | all five | missed at slow and fast |
+| freq_sigma | below 3% | 1.47% (30 fixed-seed samples) | tt | met |
+| trim_step | at most 2% | 1.20% tt, 1.06% slow, 1.48% fast, 1.17% sf, 1.26% fs (at 15 to 16, at slow 1 to 2) | all five | met |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.61 MHz and 25.48 to 30.94 MHz | all five | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.62 MHz slow, 16.09 tt, 17.63 fast, 15.35 sf, 16.63 fs | all five | missed at slow and fast |
 | full_swing | at least 90% | 100% | all five | met |
 | duty_cycle | 45 to 55% | 49.95 to 50.00% | all five | met |
-| startup | at most 2 us | 0.52 to 0.83 us | all five | met |
-| first_period (own) | at least 96% | 98.39 to 99.97% | all five | met |
-| settle (own) | at most 1 us | 0.62 to 0.83 us | all five | met |
+| startup | at most 2 us | 0.54 to 0.83 us | all five | met |
+| first_period (own) | at least 96% | 99.74 to 100.00% | all five | met |
+| settle (own) | at most 1 us | 0.54 to 0.83 us | all five | met |
+| settle_fine (own) | at most 0.9 us | 0.65 us tt, 0.83 us slow, 0.76 us fast, 0.66 us sf, 0.64 us fs | all five | met |
+| settle_fine_long, window_shift (own) | at most 0.9 us, within 0.05% | @LONG@ | all five | met |
 | selfbias_startup | at most 1 us | 0.004 to 0.108 us | all five | met |
-| supply_current | below 80 uA | 77.16 uA | tt | met, 3.5% margin |
-| converter_pm | at least 55 deg | 67.2 to 83.4 deg | all five | met |
-| model_period | at most 2% | 0.31% tt, 0.16% slow, 0.49% fast, 0.62% sf, 0.39% fs | all five | met |
+| supply_current | below 80 uA | 75.96 uA (75.95 uA of the analog blocks and the divider, 0.007 uA of READY's gates after READY) | tt | met, 4.04 uA of margin |
+| supply_counting (own) | below 80 uA | 79.43 uA while READY counts | tt | met |
+| converter_pm | at least 55 deg | 68.8 tt, 72.6 slow, 61.0 fast, 68.6 sf, 69.0 fs deg (worse of codes 0 and 127) | all five | met |
+| model_period | at most 2% | 0.30% tt, 0.43% slow, 0.50% fast, 0.35% sf, 0.41% fs | all five | met |
 | logic_checks, logic_failures | at least 10 checks, no failure | 33 checks, 0 failures (tt table) | no corner | met |
 | logic_unknown | no unknown output | 0 | no corner | met |
-| flow_setup, flow_hold | slack not negative | 14.03 ns setup (slow Liberty), 0.126 ns hold (fast Liberty), 5% derate | the flow's slow and fast | met |
+| flow_setup, flow_hold | slack not negative | 13.69 ns setup (slow Liberty), 0.124 ns hold (fast Liberty), 5% derate | the flow's slow and fast | met |
 | flow_drc, flow_antenna | no violation | 0 and 0 | routed layout | met |
-| clk_quiet_en_low (own) | 0 edges | 0 | all five | met |
-| powerup_startup (own) | at most 2 us | 0.49 to 0.79 us | all five | met |
-| en_low_current (own) | at most 10 uA | 0.77 to 8.00 uA, the most at fast (leakage at 125 C) | all five | met |
-| ready_count (own) | 34 CLK edges | 34 | all five | met |
-| ready_after_settle (own) | READY after settling | 1.39 to 2.30 us after, the least at fast | all five | met |
-| ready_error (own) | at most 0.5% | 0.004 to 0.009% | all five | met |
-| ready_quiet_en_low (own) | no READY edge with EN low | 0 | all five | met |
+| clk_quiet_en_low (own) | 0 edges | @PU1@ | all five | met |
+| powerup_startup (own) | at most 2 us | @PU2@ | all five | met |
+| en_low_current (own) | at most 10 uA | @PU3@ | all five | met |
+| ready_count (own) | 34 CLK edges | @PU4@ | all five | met |
+| ready_after_settle (own) | READY after settling | @PU5@ | all five | met |
+| ready_error (own) | at most 0.5% | @PU6@ | all five | met |
+| ready_quiet_en_low (own) | no READY edge with EN low | @PU7@ | all five | met |
 | last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
-| rs_ratio_drift (own) | at most 0.2% | 1.31 to 2.86% | all five | missed, pending |
+| rs_ratio_drift (own) | at most 0.2% | 1.32 to 2.86% | all five | missed, pending |
 
-The model row checks the committed tables of `model/tables/` (written by `make model` on commit a881dbd, the same circuit) against transistor runs at two points of each corner off the tables. The earlier clean-clone run of commit 3f0053a, with the fixed-time trim sweep, read the same figures to the digits shown except trim_step (1.12 to 1.25%), supply_current (76.97 uA, before the READY logic's clock input), freq_deviation (1.12% tt, 2.46% slow, 1.73% sf) and first_period at fast (98.41%).
+Against the clean-clone run of commit 4f06673 (the old converter, read inside its ring), freq_deviation moved from 1.14, 2.45, 1.74, 1.72 and 0.86% to 1.12, 3.49, 2.15, 1.67 and 0.78% at tt, slow, fast, sf and fs. The slow and fast corners were read low before, in the ring (Drift read after the clock has settled, below). model_period moved from 0.31, 0.16, 0.49, 0.62 and 0.39% (tables of commit a881dbd) to the figures above, on tables written by `make model` on commit 4c63d22, the circuit that ships. freq_sigma rose from 1.20 to 1.47%, as the OTA's smaller input pair raises its offset. The supply current of 4f06673 (77.16 uA) counted the clock-tree root and left READY's gates out (doc/notes/supply-current-own.md).
+
+The model row checks the committed tables of `model/tables/` (written by `make model` on commit 4c63d22, the same circuit) against transistor runs at two points of each corner off the tables. Earlier clean-clone runs, before the converter's compensation, are recorded in the history of this file; the run of commit 3f0053a read the same figures as 4f06673 to the digits shown except trim_step, supply_current and freq_deviation at tt, slow and sf by up to 0.02 points.
 
 The clean-clone run on commit b3a5ecf, the same circuit with the trim sweep read upwards only, gave the same figures, to the digits shown, for every row that does not come from the trim sweep (freq_sigma read 1.21% there) and read freq_trimmed 16.00 MHz, 0.4 to 0.6% above settled runs (doc/notes/trim-sweep-settle.md). The one before it (commit cd439d3, before the redraw) missed freq_deviation at slow (4.92%) and trim_step at every corner (3.29 to 8.25%); doc/notes/phase-buffer-supply.md and doc/notes/small-bit-steering.md give the causes and the runs behind the fixes.
 
@@ -115,7 +120,7 @@ Block figures, from `signoff sim signoff/quorx.toml BENCH --corner C --samples 0
 |---|---|
 | static window dV (trig, slow ramp, slow corner) | 109.0 and 108.1 mV at 1.08 and 1.32 V, no chatter on the slow ramp (`signoff sim trig --corner slow --at vdd=1.08,1.32`, extracted trigger of commit b3a5ecf) |
 | core frequency against supply (trig, real ramp, slow corner) | 28.76 MHz at 1.08 V and 29.50 MHz at 1.32 V, +2.6% (the same run) |
-| first CLK period and settling after the supply ramp | 97.8% and 0.73 us at tt, 97.5% and 1.09 us at fast (powerup bench, R_P at 35 kOhm, before the redraw) |
+| first CLK period and settling after the supply ramp | 97.8% and 0.73 us at tt, 97.5% and 1.09 us at fast (powerup bench, R_P at 35 kOhm, before the redraw); 99.55% and 0.82 us at fast with the compensated converter (powerup bench on commit fe82123) |
 
 ### Crossings
 
