@@ -88,7 +88,7 @@ Every figure in this table comes from the clean-clone run of `.ci/run` on commit
 | first_period (own) | at least 96% | 99.74 to 100.00% | all five | met |
 | settle (own) | at most 1 us | 0.54 to 0.83 us | all five | met |
 | settle_fine (own) | at most 0.9 us | 0.65 us tt, 0.83 us slow, 0.76 us fast, 0.66 us sf, 0.64 us fs | all five | met |
-| settle_fine_long, window_shift (own) | at most 0.9 us, within 0.05% | @LONG@ | all five | met |
+| settle_fine_long, window_shift (own) | at most 0.9 us, within 0.05% | the same settling times against 3 us runs, the window within 0.007% of the end | all five | met |
 | selfbias_startup | at most 1 us | 0.004 to 0.108 us | all five | met |
 | supply_current | below 80 uA | 75.96 uA (75.95 uA of the analog blocks and the divider, 0.007 uA of READY's gates after READY) | tt | met, 4.04 uA of margin |
 | supply_counting (own) | below 80 uA | 79.43 uA while READY counts | tt | met |
@@ -98,13 +98,13 @@ Every figure in this table comes from the clean-clone run of `.ci/run` on commit
 | logic_unknown | no unknown output | 0 | no corner | met |
 | flow_setup, flow_hold | slack not negative | 13.69 ns setup (slow Liberty), 0.124 ns hold (fast Liberty), 5% derate | the flow's slow and fast | met |
 | flow_drc, flow_antenna | no violation | 0 and 0 | routed layout | met |
-| clk_quiet_en_low (own) | 0 edges | @PU1@ | all five | met |
-| powerup_startup (own) | at most 2 us | @PU2@ | all five | met |
-| en_low_current (own) | at most 10 uA | @PU3@ | all five | met |
-| ready_count (own) | 34 CLK edges | @PU4@ | all five | met |
-| ready_after_settle (own) | READY after settling | @PU5@ | all five | met |
-| ready_error (own) | at most 0.5% | @PU6@ | all five | met |
-| ready_quiet_en_low (own) | no READY edge with EN low | @PU7@ | all five | met |
+| clk_quiet_en_low (own) | 0 edges | 0 | all five | met |
+| powerup_startup (own) | at most 2 us | 0.51 to 0.78 us | all five | met |
+| en_low_current (own) | at most 10 uA | 0.79 to 8.41 uA, the most at fast (leakage at 125 C), READY's gates included | all five | met |
+| ready_count (own) | 34 CLK edges | 34 | all five | met |
+| ready_after_settle (own) | READY after settling | 1.62 to 2.30 us after, the least at fast | all five | met |
+| ready_error (own) | at most 0.5% | 0.004 to 0.014% | all five | met |
+| ready_quiet_en_low (own) | no READY edge with EN low | 0 | all five | met |
 | last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
 | rs_ratio_drift (own) | at most 0.2% | 1.32 to 2.86% | all five | missed, pending |
 
@@ -216,7 +216,11 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 2.7 CPU-minutes a simulated microsecond alone, and more when every core is busy. The clean-clone run of commit c27f6d9 did not finish within CI's limit (doc/notes/ci-time-limit.md). Commit 4f06673 runs the trim sweep on a sequencer clocked by the core (about 10 us a sweep in place of 16 us), drift's grid two runs at a time and the model bench on the committed tables. Its clean-clone run took 128.0 minutes of wall time and 838.5 CPU-minutes, 117.8 minutes of it in signoff's spec check of `signoff/quorx.toml`, with every row met as before, model_period in CI, the three faults caught and the three cell configurations passed (SIGNOFF OPEN on quorx.toml for rs_ratio_drift alone, which `signoff/pending` lists). Its last 35 minutes shared the machine with other runs, so the wall time is high by some minutes; it is over CI's limit either way. The trim sweeps took about 58 minutes each on the full machine, drift's 58 runs 4.7 minutes each and osc's 35 runs 5.7 minutes each, and signoff starts the sweeps of four corners only once drift and the 30 osc samples are under way, because it dispatches its runs in the order of the rows. The next commit sets the simulator's relative tolerance to 3e-4, about 1.3 times faster; 39 drift decks of that run ran through at 3e-4 without a timestep failure. Its CI run was not run here. `signoff sim osc` and `signoff sim model` at tt on it read 16.09 MHz, settle 0.63 us, 77.18 uA and first period 99.80% (16.08 MHz, 0.63 us, 77.16 uA and 99.81% at 1e-4), and model_period 0.42% against tables written at 1e-4 (0.31% at 1e-4); osc took 2.6 minutes of wall time with the model bench beside it. The full model bench (`make model`, 14 runs a corner) stays outside CI. `.ci/run` prints the wall and CPU time of its run on its last line.
+CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 1.5 CPU-minutes a simulated microsecond alone (417 MOS instances with the start delay's counter, against 523 with its fifteen shift stages), and more when every core is busy. A CI run holds about 225 simulated microseconds of them: osc 35 runs of 1.3 us (30 mismatch samples), osc_long 5 of 3 us, trim 5 corners of about 11.6 us (two held-code runs side by side, then the search), drift about 50 runs of about 1 us, powerup 5 of 6.8 us and the model bench 10 of about 1.1 us. That is about 380 CPU-minutes, which a machine of 2 cores cannot finish within CI's 120 minutes; this session's machine has 8.
+
+@CITIME@
+
+The levers measured on the way are in `signoff/pending` (ci_budget) and doc/notes/ci-time-limit.md, doc/notes/start-delay-counter.md, doc/notes/merged-fingers.md and doc/notes/trim-steps.md. `.ci/run` prints the wall and CPU time of its run on its last line.
 
 ## Notes
 
