@@ -36,10 +36,10 @@ When EN rises, the bank comes up from its parked bias and CLK is held for sixtee
 | quorx_mirror | cascoded PMOS bank on VBP: master with its own cascode bias, charge source, sink reference, I_B, second and third stage loads, floor replica, a fixed part and seven binary bits of P3 in matched fingers, cascode bias, dummies | drawn, extracted |
 | quorx_tcap | 4 x 0.21 pF MIM in a ring of 12 dummy units, PMOS charge steering, long NMOS sink with steering, reset | drawn, extracted |
 | quorx_trig | N1 current comparator in an isolated p-well with its bulk on S, clamp and floor, current-defined second and third stages, P3 steering into N1's source (each bit through a phase switch and a code switch in series on one diffusion) or a dump diode, a 27-unit rppd string with end dummies, a PTAT sink on N1's source while charging, phase buffers sized for their wired load | drawn, extracted |
-| quorx_div | EN synchroniser and toggle flop on TRIG, a sixteen-period start delay as a four-bit counter, a long-stop clear, RUN logic, CLK driver | schematic |
+| quorx_div | EN synchroniser and toggle flop on TRIG, a sixteen-period start delay of fifteen shift stages, a long-stop clear, RUN logic, CLK driver | schematic |
 | quorx_ready | READY logic in SystemVerilog (`rtl/quorx_ready.sv`): EN clears every flop, its release passes two flops on CLK, then a 5-bit count of 32 cycles, after which the flops' clock is held high | RTL in Icarus inside the ngspice runs (d_cosim), its gates simulated apart for its current, routed by the stock OpenROAD flow |
 
-Each cell is one hand-written subcircuit in `ip/` (quorx_div also holds its counter flops, quorx_div_count_sync and quorx_div_count_ripple), and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
+Each cell is one hand-written subcircuit in `ip/` (quorx_div also holds its delay stage, quorx_div_stage), and `ip/quorx.sp` holds only their instances. The schematics of the two undrawn cells carry estimated wire loads. The drawn cells have none, and every bench of `signoff/quorx.toml` simulates their extracted netlists (capacitance only).
 
 ## Views for integration
 
@@ -70,7 +70,7 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-Every figure in this table comes from the clean-clone run of `.ci/run` on commit 9c8cfc7 (the compensated converter, the start delay's counter, READY's clock gates and the held trim codes), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
+Every figure in this table comes from the clean-clone run of `.ci/run` on commit 9c8cfc7 (the compensated converter, READY's clock gates, the held trim codes, and the start delay as a counter, which the commit after it takes out again, see Run budgets), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -216,9 +216,9 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 1.5 CPU-minutes a simulated microsecond alone (417 MOS instances with the start delay's counter, against 523 with its fifteen shift stages), and more when every core is busy. A CI run holds about 225 simulated microseconds of them: osc 35 runs of 1.3 us (30 mismatch samples), osc_long 5 of 3 us, trim 5 corners of about 11.6 us (two held-code runs side by side, then the search), drift about 50 runs of about 1 us, powerup 5 of 6.8 us and the model bench 10 of about 1.1 us. That is about 380 CPU-minutes, which a machine of 2 cores cannot finish within CI's 120 minutes; this session's machine has 8.
+CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 1.9 CPU-minutes a simulated microsecond alone with the start delay's fifteen shift stages (523 MOS instances), and about 1.5 with a four-bit counter in their place (417), which was tried and taken out again (doc/notes/start-delay-counter.md). A CI run holds about 225 simulated microseconds of them: osc 35 runs of 1.3 us (30 mismatch samples), osc_long 5 of 3 us, trim 5 corners of about 11.6 us (two held-code runs side by side, then the search), drift about 50 runs of about 1 us, powerup 5 of 6.8 us and the model bench 10 of about 1.1 us. That is about 430 CPU-minutes, which a machine of 2 cores cannot finish within CI's 120 minutes.
 
-@CITIME@
+The clean-clone run of `.ci/run` on commit 9c8cfc7 (HOME empty, CI=true, a copy of shared beside it, sharing the machine with a mismatch run of two ngspice processes and, for its first 35 minutes, a supply run at the lowest priority) took 76.1 minutes of wall time and 428.5 CPU-minutes. Its spec check of `signoff/quorx.toml` took 70.7 minutes: SIGNOFF OPEN with rs_ratio_drift alone failing (pending), the three faults caught. quorx_mirror and quorx_tcap passed. quorx_trig failed: its window bench stopped at fast with "Timestep too small" on RUNB at 2.93 us (the bench drives the trigger from the converter, whose OTA had changed), so `.ci/run` exited 2. Runs of that bench at fast located it: it stopped with the new OTA and the old one, without the OTA's replica switch and with trtol=7, and ran through with the divider's fifteen shift stages in place of the counter. The commit after it puts the shift stages back, and `signoff sim signoff/quorx_trig.toml window --corner fast` then ran through; the whole of `.ci/run` was not rerun on it. The counter changed no figure of osc, div or powerup by more than 0.003% at tt, slow and fast (doc/notes/start-delay-counter.md), so the results above stand for the divider that ships, except the run cost, which rises by about a fifth.
 
 The levers measured on the way are in `signoff/pending` (ci_budget) and doc/notes/ci-time-limit.md, doc/notes/start-delay-counter.md, doc/notes/merged-fingers.md and doc/notes/trim-steps.md. `.ci/run` prints the wall and CPU time of its run on its last line.
 

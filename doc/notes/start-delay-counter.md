@@ -71,3 +71,14 @@ The osc deck at tt was run for the old and the new circuit at the same time, on 
 
 The saving follows the MOS count, as expected when every instance costs the same at every time point.
 
+
+## Taken out again
+
+The clean-clone CI run of commit 9c8cfc7 stopped in the trigger's own configuration: its window
+bench (`benches/quorx_trig_window.sp`, the trigger on a slow VCAP ramp, with the divider as TRIG's
+load) ended at fast with "Timestep too small" on RUNB at 2.93 us. The same bench at fast, each run
+once on that commit: the OTA of the commit before the compensation, the OTA without its replica
+switch and trtol=7 all stopped the same way (on RUNB, VREF or EN, between 2.5 and 4.3 us), and the
+divider with its fifteen shift stages ran through. The cause inside the counter on the slow TRIG
+edge was not found in the time, so the shift stages are back in `ip/quorx_div.sp`, and the counter
+stays here as the record of a lever of about 19% of the whole-circuit run's CPU time.
