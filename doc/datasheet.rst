@@ -10,7 +10,8 @@ at 32 MHz and a divider gives CLK with a 50% duty cycle. READY tells the always-
 clock has settled.
 
 After one trim at 27 C and 1.2 V (doc/trim.rst), CLK holds 16 MHz within 4% over 1.08 to 1.32 V
-and -40 to 125 C at every process corner.
+and -40 to 125 C at every process corner, at a steady supply. While VDD moves with EN high, CLK
+leaves the 4% band until the converter has settled again.
 
 Ports
 -----
@@ -125,7 +126,8 @@ about 3.7 uA more at tt (row supply_counting). A part trimmed to a low code draw
 resistor-defined currents scale as 1 / (118 + code). The highest current seen over conditions was
 86.2 uA, at ss, -40 C and 1.32 V with bcs passives (crossings run of commit b3a5ecf, before the
 IP's own current was separated from the root's, which draws about 0.8 uA), so 90 uA is the maximum
-over conditions. The stop current with EN low is the row en_low_current, highest at fast (leakage at
+over conditions at a steady supply. After a change of VDD with EN high the current rises well above
+it for a while. The stop current with EN low is the row en_low_current, highest at fast (leakage at
 125 C), and READY's gates add their leakage to it.
 
 .. include:: supply.rst

@@ -3,7 +3,7 @@ Trim procedure
 
 Each part is trimmed once, at 27 C and 1.2 V with VREF at 0.4 V, by writing a 7-bit code into the
 chip's trim register, which drives TRIM6..TRIM0. After trim the frequency holds within 4% over
-1.08 to 1.32 V and -40 to 125 C at every process corner (row freq_deviation).
+1.08 to 1.32 V and -40 to 125 C at every process corner, at a steady supply (row freq_deviation).
 
 Trim law
 --------

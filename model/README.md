@@ -97,7 +97,8 @@ cd benches && python3 -c "import model; print(model.model_periods('../model/tabl
 
 ## Limits
 
-- Supply ramps with EN high and the power-up clear are not modelled. EN must stay low until VDD is in range, as the README of the IP says.
+- A change of supply with EN high takes effect in the model from the next period. The transistors leave the settled period much further, and for longer, which the model does not show.
+- Supply ramps from zero with EN high and the power-up clear are not modelled. EN must stay low until VDD is in range, as the README of the IP says.
 - The restart ratio is taken at the corner's own supply and temperature and code 64, and applied at every point and code. It was measured for drops of up to 200 ns, and at tt a 1000 ns drop restarted within 0.3% of it. The sf and fs tables have no restart line.
 - A table written by `make model` has no restart line, because `benches/model.py` does not measure one.
 - The first three period ratios are taken at code 64 for every code. At code 0 the transistors' first periods are up to 2.4% short, against 0.2% at code 64 (tt, 1.2 V, 27 C).
