@@ -122,7 +122,7 @@ The running current at 1.2 V, 27 C and code 64 is the row supply_current (typica
 own current with READY high: the analog blocks and the divider, whose CLK driver charges the
 clock-tree root's input and its wire, and READY's gates, whose clock is held once READY is set. The
 clock-tree root itself is not counted. While READY counts its 32 cycles after EN, the gates draw
-about 3.7 uA more at tt (row supply_counting). A part trimmed to a low code draws more, because the
+about 3.5 uA more at tt (row supply_counting). A part trimmed to a low code draws more, because the
 resistor-defined currents scale as 1 / (118 + code). The highest current seen over conditions was
 86.2 uA, at ss, -40 C and 1.32 V with bcs passives (crossings run of commit b3a5ecf, before the
 IP's own current was separated from the root's, which draws about 0.8 uA), so 90 uA is the maximum

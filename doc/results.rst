@@ -1,4 +1,4 @@
-.. Written by doc/plots.py from the values.csv of the signoff run on commit 4f06673.
+.. Written by doc/plots.py from the values.csv of the signoff run on commit f7de2a7.
 
 .. list-table::
    :header-rows: 1
@@ -19,53 +19,53 @@
      - 
    * - freq_deviation
      - at most 4 %
-     - 1.141
-     - 2.451
-     - 1.741
-     - 1.722
-     - 0.8576
+     - 1.1
+     - 3.468
+     - 2.146
+     - 1.653
+     - 0.798
    * - freq_deviation_2pct (stretch)
      - at most 2 %
-     - 1.141
-     - 2.451
-     - 1.741
-     - 1.722
-     - 0.8576
+     - 1.1
+     - 3.468
+     - 2.146
+     - 1.653
+     - 0.798
    * - freq_sigma
      - at most 0.03
-     - 0.01204
+     - 0.01471
      - 
      - 
      - 
      - 
    * - untrimmed_spread (stretch)
      - at least 15.2 and at most 16.8 MHz
-     - 16.09
+     - 16.08
      - 14.62
-     - 17.66
-     - 15.37
-     - 16.65
+     - 17.63
+     - 15.36
+     - 16.63
    * - trim_reach_low
      - at most 16 MHz
-     - 11.44
+     - 11.43
      - 10.27
      - 12.61
      - 10.92
-     - 11.82
+     - 11.81
    * - trim_reach_high
      - at least 16 MHz
-     - 28.3
-     - 25.49
-     - 30.96
-     - 27.11
-     - 29.26
+     - 28.29
+     - 25.48
+     - 30.94
+     - 27.1
+     - 29.23
    * - trim_step
      - at most 2 %
-     - 1.115
-     - 1.182
-     - 1.296
-     - 1.137
-     - 1.128
+     - 1.202
+     - 0.9942
+     - 1.441
+     - 1.168
+     - 1.249
    * - oscillates_tt
      - at least 14.4 and at most 17.6 MHz
      - 16.08
@@ -82,46 +82,46 @@
      - 100
    * - duty_cycle
      - at least 45 and at most 55 %
-     - 49.97
-     - 49.97
-     - 49.99
+     - 49.98
+     - 49.98
+     - 49.98
      - 50
      - 49.95
    * - startup
      - at most 2 us
-     - 0.6314
-     - 0.8256
-     - 0.5218
-     - 0.6474
-     - 0.62
+     - 0.6466
+     - 0.8253
+     - 0.5381
+     - 0.6633
+     - 0.6358
    * - supply_current
      - at most 80 uA
-     - 77.16
+     - 75.96
      - 
      - 
      - 
      - 
    * - converter_pm
      - at least 55 deg
-     - 77.48
-     - 83.36
-     - 67.17
-     - 77.9
-     - 77.1
+     - 68.76
+     - 72.62
+     - 61.04
+     - 68.57
+     - 68.96
    * - selfbias_startup
      - at most 1 us
-     - 0.07649
-     - 0.1083
-     - 0.004252
-     - 0.0796
-     - 0.07415
+     - 0.07643
+     - 0.1082
+     - 0.004241
+     - 0.07952
+     - 0.07408
    * - model_period
      - at most 2 %
-     - 0.3146
-     - 0.1627
-     - 0.4918
-     - 0.624
-     - 0.3867
+     - 0.2993
+     - 0.4325
+     - 0.4879
+     - 0.3448
+     - 0.398
    * - logic_failures
      - at most 0
      - 0
@@ -145,14 +145,14 @@
      - 
    * - flow_setup
      - at least 0 ns
-     - 14.03
+     - 13.69
      - 
      - 
      - 
      - 
    * - flow_hold
      - at least 0 ns
-     - 0.1263
+     - 0.1235
      - 
      - 
      - 
@@ -174,17 +174,17 @@
    * - last_pulse
      - at least 95 %
      - 99.94
-     - 99.93
+     - 99.92
      - 99.95
      - 99.97
      - 99.9
    * - rs_ratio_drift
      - at most 0.2 %
-     - 1.833
-     - 1.314
-     - 2.857
-     - 1.64
-     - 2.168
+     - 1.835
+     - 1.316
+     - 2.862
+     - 1.643
+     - 2.17
    * - clk_quiet_en_low
      - at most 0
      - 0
@@ -194,32 +194,60 @@
      - 0
    * - powerup_startup
      - at most 2 us
-     - 0.4976
-     - 0.7907
-     - 0.6571
-     - 0.5089
-     - 0.4911
+     - 0.5153
+     - 0.783
+     - 0.5947
+     - 0.5245
+     - 0.513
    * - first_period
      - at least 96 %
-     - 99.81
-     - 99.96
-     - 98.39
-     - 99.97
-     - 99.74
+     - 100
+     - 99.99
+     - 99.73
+     - 99.99
+     - 100
    * - settle
      - at most 1 us
-     - 0.6313
-     - 0.8254
-     - 0.7417
-     - 0.6473
-     - 0.6199
+     - 0.6465
+     - 0.8251
+     - 0.538
+     - 0.6632
+     - 0.6357
+   * - supply_counting
+     - at most 80 uA
+     - 79.44
+     - 
+     - 
+     - 
+     - 
+   * - settle_fine
+     - at most 0.9 us
+     - 0.6465
+     - 0.8251
+     - 0.7603
+     - 0.6632
+     - 0.6357
+   * - settle_fine_long
+     - at most 0.9 us
+     - 0.6465
+     - 0.8251
+     - 0.7603
+     - 0.6632
+     - 0.6357
+   * - window_shift
+     - at least -0.05 and at most 0.05 %
+     - -0.002538
+     - -0.01121
+     - -0.008273
+     - 0.001359
+     - -0.0004183
    * - en_low_current
      - at most 10 uA
-     - 1.327
-     - 0.7726
-     - 8.002
-     - 1.505
-     - 1.316
+     - 1.342
+     - 0.7917
+     - 8.679
+     - 1.529
+     - 1.325
    * - ready_count
      - at least 34 and at most 34
      - 34
@@ -229,18 +257,18 @@
      - 34
    * - ready_after_settle
      - at least 0 us
-     - 1.804
-     - 2.295
-     - 1.391
-     - 1.954
-     - 1.744
+     - 1.991
+     - 2.296
+     - 1.616
+     - 2.15
+     - 1.985
    * - ready_error
      - at most 0.5 %
-     - 0.007225
-     - 0.003846
-     - 0.008744
-     - 0.003661
-     - 0.008863
+     - 0.007797
+     - 0.01557
+     - 0.004162
+     - 0.01834
+     - 0.00789
    * - ready_quiet_en_low
      - at most 0
      - 0
