@@ -8,12 +8,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ready_current
 from oscmeas import MeasureError, print_figures, read_wrdata, rising_edges
-from osc_post import first_periods, startup_us
+from osc_post import first_periods, long_figures, startup_us
 
 RAMP = 2e-6
 EN_RISE = 3e-6
 STOP = 6.8e-6
 WINDOW = (6.2e-6, STOP)
+LONG_WINDOW = (EN_RISE + 0.8e-6, EN_RISE + 1.2e-6)   # the osc bench's window, from EN
 ALIVE_V = 0.3  # supply above which a CLK level counts
 STOPPED = (2.5e-6, 3e-6)   # the deck's window of its EN-low supply current
 STOPPED_CURRENT = re.compile(r"^idd_en_low_core_ua\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -119,6 +120,7 @@ def main():
         rises = rising_edges(times, values, vdd)
         ready_times, ready_values = read_wrdata(folder / "ready.txt", STOP, "ready")
         figures |= ready_figures(rises, ready_times, ready_values, vdd, settled_period(rises))
+        figures |= long_figures(rises, LONG_WINDOW, EN_RISE)
         figures["ready_margin_us"] = figures["ready_us"] - figures["powerup_settle_us"]
         figures |= stopped_current_ua(folder, vdd)
         print_figures(figures)

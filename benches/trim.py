@@ -1,6 +1,7 @@
 import argparse
 import bisect
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -46,7 +47,18 @@ def options(arguments=None):
     parser.add_argument("--startup-us", type=float, default=0.9, help="time allowed from EN to the first code")
     # At tt, 300 ps gives the frequency within 0.1% of a 100 ps run at three quarters of the CPU time.
     parser.add_argument("--max-step-ps", type=float, default=300.0)
+    # The trimmed frequency is a row at the typical corner alone, so the other corners run the
+    # carry steps only.
+    parser.add_argument("--search-corners", default="tt", help="corners, separated by commas, that search for the code")
     return parser.parse_args(arguments)
+
+
+def searches(settings):
+    """Whether this corner runs the search, from SIGNOFF_CORNER."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasureError("SIGNOFF_CORNER is not set")
+    return corner in settings.search_corners.split(",")
 
 
 def guard_time(go):
@@ -204,17 +216,20 @@ def predicted_code(found, target=oscmeas.TARGET_MHZ):
     return codes[0] if abs(1 / found[codes[0]] - period) < abs(1 / found[codes[-1]] - period) else codes[-1]
 
 
-def step_figures(found, searched):
-    """Figures of the held runs: the code nearest the target among the searched codes, and the largest step."""
-    code = oscmeas.nearest(searched)
-    if code not in (0, TOP_CODE) and not {code - 1, code + 1} <= set(searched):
-        raise MeasureError(f"code {code} is nearest {oscmeas.TARGET_MHZ:g} MHz but the search holds "
-                           f"codes {min(searched)} to {max(searched)} only")
+def step_figures(found, searched=None):
+    """Figures of the held runs: the code nearest the target among the searched codes, where a search
+    ran, and the largest step."""
+    trimmed = {}
+    if searched is not None:
+        code = oscmeas.nearest(searched)
+        if code not in (0, TOP_CODE) and not {code - 1, code + 1} <= set(searched):
+            raise MeasureError(f"code {code} is nearest {oscmeas.TARGET_MHZ:g} MHz but the search holds "
+                               f"codes {min(searched)} to {max(searched)} only")
+        trimmed = {"freq_mhz": searched[code], "code": code}
     steps = {(low, high): 100 * abs(found[high] - found[low]) / min(found[low], found[high]) for low, high in STEPS}
     (step_low, _), step_pct = max(steps.items(), key=lambda item: item[1])
     return {
-        "freq_mhz": searched[code],
-        "code": code,
+        **trimmed,
         "untrimmed_mhz": found[MID_CODE],
         "lowest_mhz": min(found.values()),
         "highest_mhz": max(found.values()),
@@ -223,13 +238,15 @@ def step_figures(found, searched):
     }
 
 
-def held_trim_run(corner, settings):
-    """The step codes in two runs side by side, then a run around the predicted code."""
+def held_trim_run(corner, settings, search=True):
+    """The step codes in two runs side by side, then a run around the predicted code if asked."""
     with ThreadPoolExecutor(max_workers=len(STEP_RUNS)) as pool:
         runs = [pool.submit(held_run, corner, settings, codes, f"trim_{name}") for name, codes in STEP_RUNS.items()]
         found = {}
         for run in runs:
             found |= run.result()
+    if not search:
+        return found, None
     guess = predicted_code(found)
     codes = list(range(max(0, guess - SEARCH_SPAN), min(TOP_CODE, guess + SEARCH_SPAN) + 1))
     searched = held_run(corner, settings, codes, "trim_search")
@@ -240,11 +257,11 @@ def main(arguments=None):
     settings = options(arguments)
     corner = oscmeas.corner_from_environment()
     if not settings.all:
-        found, searched = held_trim_run(corner, settings)
+        found, searched = held_trim_run(corner, settings, searches(settings))
         with open(corner.folder / "trim.csv", "w") as table:
             table.write("code,freq_mhz,run\n")
             table.writelines(f"{code},{mhz:.6f},steps\n" for code, mhz in sorted(found.items()))
-            table.writelines(f"{code},{mhz:.6f},search\n" for code, mhz in sorted(searched.items()))
+            table.writelines(f"{code},{mhz:.6f},search\n" for code, mhz in sorted((searched or {}).items()))
         oscmeas.print_figures(step_figures(found, searched))
         return
 

@@ -1,9 +1,9 @@
 .subckt quorx_div VDD VSS TRIG EN CLK RUN RUNB
 
 * CLOCK PHASES
-xphase_n_n phase_n TRIG VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ eight gates over both flops
+xphase_n_n phase_n TRIG VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ both flops, count clock and decode latch
 xphase_n_p phase_n TRIG VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ same, 1.5x for mobility
-xphase_p_n phase_p phase_n VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ eight gates over both flops
+xphase_p_n phase_p phase_n VSS VSS sg13_lv_nmos w=0.74u l=0.13u $ both flops and decode latch
 xphase_p_p phase_p phase_n VDD VDD sg13_lv_pmos w=1.12u l=0.13u $ same, 1.5x for mobility
 cphase_n phase_n VSS 2f $ estimated wire load
 cphase_p phase_p VSS 2f $ estimated wire load
@@ -15,32 +15,45 @@ xen_p en_b EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ light load on EN
 
 * START DELAY
 * CLK is held for the first sixteen core periods after RUN, while the converter corrects the bank
-* current from its parked bias. RUN is shifted through fifteen stages on TRIG, cleared while RUN is
-* low, and the synchroniser after them is the sixteenth. A short first TRIG pulse can advance it by
-* one stage at most.
-* Once the delay has passed, its clock stops with the masters open and the slaves kept, so the
-* fifteen stages no longer load TRIG's phases (about 2.5 uA at 32 MHz).
-xdclk_n1 delay_p phase_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of phase_n and the delay output
-xdclk_n2 delay_p counted VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parallel device
-xdclk_p1 dclk_mid phase_n VDD VDD sg13_lv_pmos w=0.84u l=0.13u $ series device, drives 30 pass gates
-xdclk_p2 delay_p counted dclk_mid VDD sg13_lv_pmos w=0.84u l=0.13u $ series device
-xdclk_in delay_n delay_p VSS VSS sg13_lv_nmos w=0.42u l=0.13u $ complement, drives 30 pass gates
-xdclk_ip delay_n delay_p VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ complement
-xdelay1 VDD VSS delay_n delay_p RUN RUNB RUN delay1 quorx_div_stage
-xdelay2 VDD VSS delay_n delay_p RUN RUNB delay1 delay2 quorx_div_stage
-xdelay3 VDD VSS delay_n delay_p RUN RUNB delay2 delay3 quorx_div_stage
-xdelay4 VDD VSS delay_n delay_p RUN RUNB delay3 delay4 quorx_div_stage
-xdelay5 VDD VSS delay_n delay_p RUN RUNB delay4 delay5 quorx_div_stage
-xdelay6 VDD VSS delay_n delay_p RUN RUNB delay5 delay6 quorx_div_stage
-xdelay7 VDD VSS delay_n delay_p RUN RUNB delay6 delay7 quorx_div_stage
-xdelay8 VDD VSS delay_n delay_p RUN RUNB delay7 delay8 quorx_div_stage
-xdelay9 VDD VSS delay_n delay_p RUN RUNB delay8 delay9 quorx_div_stage
-xdelay10 VDD VSS delay_n delay_p RUN RUNB delay9 delay10 quorx_div_stage
-xdelay11 VDD VSS delay_n delay_p RUN RUNB delay10 delay11 quorx_div_stage
-xdelay12 VDD VSS delay_n delay_p RUN RUNB delay11 delay12 quorx_div_stage
-xdelay13 VDD VSS delay_n delay_p RUN RUNB delay12 delay13 quorx_div_stage
-xdelay14 VDD VSS delay_n delay_p RUN RUNB delay13 delay14 quorx_div_stage
-xdelay15 VDD VSS delay_n delay_p RUN RUNB delay14 counted quorx_div_stage
+* current from its parked bias. A four-bit counter counts fifteen rising TRIG edges from zero,
+* cleared while RUN is low, and the synchroniser after it is the sixteenth.
+* Bits 0 and 1 count on TRIG and bits 2 and 3 ripple from bit 1. A short first TRIG pulse can leave
+* bit 0 unresolved, and bit 1 only samples it a core period later, so the first pulse advances the
+* count by one at most. Rippling from bit 0, bit 1 would be clocked by an unresolved bit 0 at once.
+* Once the count is reached, the clock of bits 0 and 1 stops with the masters open and the slaves
+* kept, and the ripple bits rest with their clocks high.
+xcount_clk_n1 count_clk phase_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of phase_n and the count, four pass gates
+xcount_clk_n2 count_clk counted VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ parallel device
+xcount_clk_p1 count_clk_mid phase_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ series device, twice the nmos
+xcount_clk_p2 count_clk counted count_clk_mid VDD sg13_lv_pmos w=0.6u l=0.13u $ series device
+xcount_clk_in count_clk_b count_clk VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ complement, four pass gates
+xcount_clk_ip count_clk_b count_clk VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ complement
+xcount0 VDD VSS count_clk_b count_clk RUN count0_b count0 count0_b quorx_div_count_sync
+xcount1 VDD VSS count_clk_b count_clk RUN count1_next count1 count1_b quorx_div_count_sync
+xcount2 VDD VSS count1 count1_b RUN RUNB count2 count2_b quorx_div_count_ripple
+xcount3 VDD VSS count2 count2_b RUN RUNB count3 count3_b quorx_div_count_ripple
+
+* BIT 1 TOGGLE
+xtoggle1_n count1_b count0 count1_next VSS sg13_lv_nmos w=0.3u l=0.13u $ equal n and p, passes both levels
+xtoggle1_p count1_b count0_b count1_next VDD sg13_lv_pmos w=0.3u l=0.13u $ equal n and p, passes both levels
+xhold1_n count1 count0_b count1_next VSS sg13_lv_nmos w=0.3u l=0.13u $ equal n and p, passes both levels
+xhold1_p count1 count0 count1_next VDD sg13_lv_pmos w=0.3u l=0.13u $ equal n and p, passes both levels
+
+* COUNT DECODE
+* The decode is taken into a latch that is open while TRIG is low, so it never passes the glitches
+* of the carries just after a rising edge, and the count is seen half a period after it is reached.
+xdecode_n0 decode_b count0 decode_mid0 VSS sg13_lv_nmos w=0.3u l=0.13u $ NAND of the four bits, four in series
+xdecode_n1 decode_mid0 count1 decode_mid1 VSS sg13_lv_nmos w=0.3u l=0.13u $ four in series
+xdecode_n2 decode_mid1 count2 decode_mid2 VSS sg13_lv_nmos w=0.3u l=0.13u $ four in series
+xdecode_n3 decode_mid2 count3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ four in series
+xdecode_p0 decode_b count0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, slow node
+xdecode_p1 decode_b count1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, slow node
+xdecode_p2 decode_b count2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, slow node
+xdecode_p3 decode_b count3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, slow node
+xlatch_n decode_b phase_n counted_b VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, refreshed every low phase
+xlatch_p decode_b phase_p counted_b VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum, refreshed every low phase
+xcounted_n counted counted_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ clock NOR and start request
+xcounted_p counted counted_b VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ clock NOR and start request
 
 * START REQUEST
 * The synchroniser samples EN only once the delay has passed.
@@ -137,19 +150,47 @@ xrunb_p RUNB RUN VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ 30 fF, edge not critical
 
 .ends
 
-* START DELAY STAGE
-* The master is dynamic and refreshed every core period. The slave keeps its level while TRIG is still.
-.subckt quorx_div_stage VDD VSS PHASE_N PHASE_P RUN RUNB D Q
+* SYNCHRONOUS COUNTER BIT
+* The master is dynamic and refreshed every core period, and it is open while the clock is stopped.
+* It is not cleared, because it follows the toggle input while RUN is low.
+.subckt quorx_div_count_sync VDD VSS PHASE_N PHASE_P RUN D Q QB
 xin_n D PHASE_N m VSS sg13_lv_nmos w=0.3u l=0.13u $ master pass gate, open while TRIG is low
 xin_p D PHASE_P m VDD sg13_lv_pmos w=0.3u l=0.13u $ master pass gate
 xm_n mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master inverter
 xm_p mb m VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ master inverter
+xmk_nc m PHASE_P mk_n VSS sg13_lv_nmos w=0.3u l=0.13u $ keeper while the master is shut, no contention
+xmk_nd mk_n mb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeper, no contention
+xmk_pc m PHASE_N mk_p VDD sg13_lv_pmos w=0.3u l=0.13u $ keeper, no contention
+xmk_pd mk_p mb VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ keeper, no contention
 xout_n mb PHASE_P s VSS sg13_lv_nmos w=0.3u l=0.13u $ slave pass gate, open while TRIG is high
 xout_p mb PHASE_N s VDD sg13_lv_pmos w=0.3u l=0.13u $ slave pass gate
 xs_n Q s VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ slave inverter
 xs_p Q s VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ slave inverter
 xk_n s Q VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak keeper, overridden by the pass gate
 xk_p s Q VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak keeper
-xclr_m m RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master cleared low
+xq_n QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ toggle input and selects, kept off the weak slave node
+xq_p QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ toggle input and selects
 xclr_s s RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ slave cleared high, Q low
-.ends quorx_div_stage
+.ends quorx_div_count_sync
+
+* RIPPLE COUNTER BIT
+* Toggles on the falling edge of CP. Both latches are static, because a ripple bit's clock rests for
+* two or four core periods while it counts and for good once the count is reached.
+.subckt quorx_div_count_ripple VDD VSS CP CN RUN RUNB Q QB
+xin_n QB CP m VSS sg13_lv_nmos w=0.3u l=0.13u $ master pass gate, open while CP is high
+xin_p QB CN m VDD sg13_lv_pmos w=0.3u l=0.13u $ master pass gate
+xm_n mb m VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master inverter
+xm_p mb m VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ master inverter
+xmk_n m mb VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak keeper, overridden by the pass gate
+xmk_p m mb VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak keeper
+xout_n mb CN s VSS sg13_lv_nmos w=0.3u l=0.13u $ slave pass gate, open while CP is low
+xout_p mb CP s VDD sg13_lv_pmos w=0.3u l=0.13u $ slave pass gate
+xs_n Q s VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ slave inverter, next bit's clock
+xs_p Q s VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ slave inverter
+xk_n s Q VSS VSS sg13_lv_nmos w=0.15u l=1u $ weak keeper, overridden by the pass gate
+xk_p s Q VDD VDD sg13_lv_pmos w=0.15u l=1u $ weak keeper
+xq_n QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ toggle input, next bit's clock and the decode
+xq_p QB Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ toggle input
+xclr_m m RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ master cleared low, overrides the keeper
+xclr_s s RUN VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ slave cleared high, Q low
+.ends quorx_div_count_ripple

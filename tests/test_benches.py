@@ -93,6 +93,30 @@ def test_held_codes_outlast_a_lag(bench_environment, tmp_path):
         assert float(mhz) == pytest.approx(model_mhz(int(code), 16.5), rel=5e-4)
 
 
+def test_held_codes_search_only_at_the_search_corners(bench_environment, tmp_path):
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5", "SIGNOFF_CORNER": "slow"})
+    assert done.returncode == 0, done.stderr
+    figures = read_figures(done.stdout)
+    assert "freq_mhz" not in figures and "code" not in figures
+    assert figures["untrimmed_mhz"] == pytest.approx(16.5, rel=1e-4)
+    runs = {row.split(",")[2] for row in (tmp_path / "trim.csv").read_text().splitlines()[1:]}
+    assert runs == {"steps"}
+    assert not (tmp_path / "trim_search.sp").exists()
+
+    done = run_bench("trim", bench_environment | {"FAKE_F64_MHZ": "16.5", "SIGNOFF_CORNER": "slow"},
+                     ["--search-corners", "tt,slow"])
+    assert done.returncode == 0, done.stderr
+    assert "code" in read_figures(done.stdout)
+    assert (tmp_path / "trim_search.sp").is_file()
+
+
+def test_held_codes_need_the_corner(bench_environment):
+    environment = {name: value for name, value in bench_environment.items() if name != "SIGNOFF_CORNER"}
+    done = run_bench("trim", environment | {"FAKE_F64_MHZ": "16.5"})
+    assert done.returncode != 0
+    assert "SIGNOFF_CORNER is not set" in done.stderr
+
+
 @pytest.mark.parametrize("found, code", [
     ({0: 30.0, 64: 17.0, 127: 12.0}, 73),
     ({127: 12.0, 64: 17.0, 0: 30.0}, 73),

@@ -12,6 +12,6 @@ Attempts, each run with `signoff sim ... osc` at tt, slow and fast from a probe 
 
 Fix:
 - The master's cascodes take their own bias VBM, a copy of the VBC diode and sink on a small node, so the master conducts within about 20 ns of RUN and the converter regulates VR while the other cascodes come on with VBC. It costs 2 uA.
-- CLK is held for sixteen core periods after RUN, by a shift of RUN through fifteen flops on TRIG (a four-bit counter was tried, doc/notes/start-delay-counter.md), so the first CLK edge comes after the converter has corrected the park error. The delay's clock stops once it has passed.
+- CLK is held for sixteen core periods after RUN, first by a shift of RUN through fifteen flops on TRIG and now by a four-bit counter (doc/notes/start-delay-counter.md), so the first CLK edge comes after the converter has corrected the park error. The delay's clock stops once it has passed.
 
 From EN (osc bench, schematic trigger) the shortest period was then 99.2%, 98.3% and 98.7% of the settled one at tt, slow and fast, and every period was within 0.5% from 0.60, 0.74 and 0.74 us. After a supply ramp with EN low for only 1 us, VBP is parked further off, because the bias diode has not yet charged the bank's gates and Cc. The recovery is then slower, which the powerup bench shows.

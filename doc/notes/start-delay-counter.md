@@ -1,12 +1,12 @@
 # Start delay as a four-bit counter
 
-The start delay of quorx_div was a shift of RUN through fifteen dynamic-master stages on TRIG. It held 180 MOS instances and about 31% of the cost of a whole-circuit transient, because every PSP instance is evaluated at every time point whether it switches or not. It is now a four-bit counter that holds CLK for the same sixteen core periods with 106 fewer MOS instances.
+The start delay of quorx_div was a shift of RUN through fifteen dynamic-master stages on TRIG. It held 180 MOS instances and about 31% of the cost of a whole-circuit transient, because every PSP instance is evaluated at every time point whether it switches or not. It is now a four-bit counter that holds CLK for the same sixteen core periods with 98 fewer MOS instances.
 
 ## Design
 
 The counter counts rising TRIG edges from zero and is cleared while RUN is low. At fifteen its decode (`counted`) lets the synchroniser sample EN on the sixteenth rising edge, and CLK first rises on the seventeenth, as before.
 
-- Bits 0 and 1 are master-slave flops on the gated TRIG clock, each built as the shift stage it replaces, with an inverter for the toggle input. Bit 1 takes its own complement through a pass-gate select when bit 0 is set.
+- Bits 0 and 1 are master-slave flops on the gated TRIG clock, each built as the shift stage it replaces, with a clocked keeper on the master and an inverter for the toggle input. Bit 1 takes its own complement through a pass-gate select when bit 0 is set.
 - Bits 2 and 3 are static toggle flops that ripple from bit 1 on its falling edge. Their clocks rest for two and four core periods while counting, so both of their latches have keepers.
 - The decode is a NAND of the four bits, taken through a latch that is open while TRIG is low. The carries settle within a few ns of a rising edge, so the latch never passes a carry glitch, and `counted` rises half a period after the count is reached.
 - Once counted, the clock of bits 0 and 1 stops low (NOR of phase_n and `counted`) with the masters open and the slaves kept. The ripple bits then rest with their clocks high, so every stored level is static.
@@ -17,7 +17,7 @@ The first TRIG pulse after RUN is short (7.4 ns against 15.7 ns settled at tt), 
 | Start delay | MOS in quorx_div | MOS in the osc netlist |
 |---|---|---|
 | Fifteen shift stages | 256 | 523 |
-| Four-bit counter | 150 | 417 |
+| Four-bit counter | 158 | 425 |
 
 Both counts are of the osc deck's netlist at tt, with the drawn cells extracted.
 
@@ -72,13 +72,32 @@ The osc deck at tt was run for the old and the new circuit at the same time, on 
 The saving follows the MOS count, as expected when every instance costs the same at every time point.
 
 
-## Taken out again
+## Master keepers
 
 The clean-clone CI run of commit 9c8cfc7 stopped in the trigger's own configuration: its window
 bench (`benches/quorx_trig_window.sp`, the trigger on a slow VCAP ramp, with the divider as TRIG's
-load) ended at fast with "Timestep too small" on RUNB at 2.93 us. The same bench at fast, each run
-once on that commit: the OTA of the commit before the compensation, the OTA without its replica
-switch and trtol=7 all stopped the same way (on RUNB, VREF or EN, between 2.5 and 4.3 us), and the
-divider with its fifteen shift stages ran through. The cause inside the counter on the slow TRIG
-edge was not found in the time, so the shift stages are back in `ip/quorx_div.sp`, and the counter
-stays here as the record of a lever of about 19% of the whole-circuit run's CPU time.
+load) ended at fast with "Timestep too small" on RUNB at 2.93 us. The shift stages went back into
+`ip/quorx_div.sp` until the cause was found.
+
+Cause: the masters of bits 0 and 1 were dynamic, as in the shift stage. On the slow ramp TRIG stays
+high for about 1 us, and at fast (125 C) bit 0's master, shut and storing a low level, leaked up to
+0.68 V within 0.35 us. The open slave followed it to mid-rail, and its slow regeneration is where
+the run stopped (a copy of the bench at fast that saves every node; with trapezoidal integration it
+stopped at 2.40 us, "trouble with node vref"). In the oscillator TRIG changes every 16 ns, so the
+masters are refreshed long before they leak, but a flop whose stored level depends on its clock rate
+is a hazard all the same.
+
+A weak keeper (0.15u/1u, as on the ripple bits' masters) held the level, but at slow it fought the
+write: bit 1's master is written through two pass gates in series (the toggle select and the
+master's own), and at ss, -40 C and 1.08 V it stopped at 0.39 V against the keeper, so bit 1 never
+counted and the div bench found no CLK.
+
+Fix: each master of bits 0 and 1 has a clocked keeper, as the synchroniser's and the toggle flop's
+have. It holds the master only while the master's pass gate is shut, so it never fights a write.
+This costs four MOS a bit (quorx_div 158 MOS, the osc netlist 425).
+
+| Bench, commit before this note's, each run once | tt | slow | fast |
+|---|---|---|---|
+| quorx_trig window, dv_mv | | | 96.41 |
+| div, last_pulse_pct | 99.936 | 99.917 | 99.952 |
+
