@@ -13,6 +13,7 @@ from oscmeas import MeasureError, crossings, duty_pct, falling_edges, frequency_
 
 EN_RISE = 100e-9
 STOP = 1.3e-6
+LONG_STOP = 3e-6
 WINDOW = (0.9e-6, STOP)
 IDD_WINDOW = (0.9e-6, 1.2125e-6)   # the deck's window of its supply current, 5 periods at 16 MHz
 SETTLED_PCT = 0.5
@@ -120,19 +121,16 @@ def clock_figures(times, values, vdd):
     }
 
 
-def long_figures(rises, window, enable=EN_RISE):
-    """Fine settling against the end of a long run, and how far a window of the run reads from that end.
-
-    The powerup bench's run lasts 3.8 us from EN, and its window is the osc bench's, 0.8 to 1.2 us
-    after EN.
-    """
+def long_figures(rises, window=WINDOW, enable=EN_RISE):
+    """Fine settling against the end of a long run, and how far a window of the run, 0.8 to 1.2 us
+    after EN in osc_long and powerup, reads from that end."""
     fine_us, final = settle_fine_us(rises, 8, enable=enable)
     edges = [time for time in rises if window[0] <= time <= window[1]]
     if len(edges) < 5:
         raise MeasureError(f"{len(edges)} CLK rising edges between {window[0] * 1e6:g} and {window[1] * 1e6:g} us, 5 needed")
     mean = (edges[-1] - edges[0]) / (len(edges) - 1)
     return {
-        "settle_fine_long_us": fine_us,
+        "settle_fine_us": fine_us,
         "final_mhz": 1e-6 / final,
         "window_shift_pct": 100 * (final / mean - 1),
     }
@@ -170,10 +168,16 @@ def supply_figures(folder, times, values, vdd):
 
 
 def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--long", action="store_true", help="the long run of osc_long.sp")
+    settings = parser.parse_args()
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        if settings.long:
+            times, values = read_wrdata(folder / "clk.txt", LONG_STOP)
+            print_figures(long_figures(rising_edges(times, values, vdd)))
+            return 0
         times, values = read_wrdata(folder / "clk.txt", STOP)
         figures = clock_figures(times, values, vdd)
         ptat_times, ptat_values = read_wrdata(folder / "ptat.txt", STOP, "xdut.xtrig.pr")

@@ -120,7 +120,7 @@ def main():
         rises = rising_edges(times, values, vdd)
         ready_times, ready_values = read_wrdata(folder / "ready.txt", STOP, "ready")
         figures |= ready_figures(rises, ready_times, ready_values, vdd, settled_period(rises))
-        figures |= long_figures(rises, LONG_WINDOW, EN_RISE)
+        figures |= {f"powerup_{name}": value for name, value in long_figures(rises, LONG_WINDOW, EN_RISE).items()}
         figures["ready_margin_us"] = figures["ready_us"] - figures["powerup_settle_us"]
         figures |= stopped_current_ua(folder, vdd)
         print_figures(figures)

@@ -252,7 +252,25 @@ def test_long_run_reads_the_window_shift(stretch):
     figures = osc_post.long_figures(edges, window)
     assert figures["window_shift_pct"] == pytest.approx(100 * (stretch - 1), abs=0.005)
     assert figures["final_mhz"] == pytest.approx(16.0 / stretch, rel=1e-4)
-    assert 1.35 < figures["settle_fine_long_us"] < 1.5
+    assert 1.35 < figures["settle_fine_us"] < 1.5
+
+
+def test_osc_post_reads_the_long_run(tmp_path):
+    # 0.1% longer periods from 1.5 us on: the window reads 0.1% short of the end, settled at 1.5 us
+    stretch = 1.001
+    lines, level, switch = [" time v(clk)", " 0 0"], 0.0, 0.3e-6
+    while switch < osc_post.LONG_STOP:
+        lines += [f" {switch - 50e-12:.9e} {level:.6e}", f" {switch + 50e-12:.9e} {1.2 - level:.6e}"]
+        level = 1.2 - level
+        switch += (PERIOD if switch < 1.5e-6 else stretch * PERIOD) / 2
+    lines.append(f" {osc_post.LONG_STOP:.9e} {level:.6e}")
+    (tmp_path / "clk.txt").write_text("\n".join(lines) + "\n")
+    done = run_post("osc_post", tmp_path, ["--long"])
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["window_shift_pct"]) == pytest.approx(0.1, abs=0.005)
+    assert float(figures["final_mhz"]) == pytest.approx(16.0 / stretch, rel=1e-4)
+    assert 1.35 < float(figures["settle_fine_us"]) < 1.5
 
 
 def test_long_run_needs_the_window():
@@ -296,8 +314,9 @@ def test_powerup_post_reads_a_clean_start(tmp_path):
     assert float(figures["ready_margin_us"]) == pytest.approx(33 * PERIOD * 1e6, abs=2e-3)
     assert float(figures["idd_en_low_ua"]) == pytest.approx(0.80)
     assert float(figures["ready_en_low_ua"]) == pytest.approx(0.03)
-    assert float(figures["window_shift_pct"]) == pytest.approx(0.0, abs=1e-3)
-    assert float(figures["settle_fine_long_us"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figures["powerup_window_shift_pct"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(figures["powerup_settle_fine_us"]) == pytest.approx(0.2, abs=1e-3)
+    assert float(figures["powerup_final_mhz"]) == pytest.approx(16.0, rel=1e-4)
 
 
 @pytest.mark.parametrize("text", [None, "", " time v(ready)\n 0 0\n 1e-6 junk\n"])

@@ -195,7 +195,8 @@ make plots BUILD=... COMMIT=...   # the datasheet's plots and results table from
 | Bench | Kind | Prints |
 |---|---|---|
 | osc | deck from EN at code 64, CLK read by `benches/osc_post.py`. The post simulates READY's gates (`build/rtl/quorx_ready_gates.spice`) on a copy of the run's CLK, its last period repeated past the run, and adds their current to the deck's own (the clock-tree root has its own source); mismatch samples leave this out | freq_mhz, duty_pct, swing_pct, startup_us, first_period_pct, settle_us, settle_fine_us, selfbias_start_us, idd_ua (after READY), idd_counting_ua (while READY counts), idd_core_ua, ready_idd_ua, ready_counting_idd_ua, vbp_ripple_mv |
-| powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, run until READY has risen and 0.6 us of settled clock follows (3.8 us from EN), read by `benches/powerup_post.py`, which adds the leakage of READY's gates with EN low. The run is also the long run that shows the osc bench's window settled: the fine settling time against its final period, and its mean period 0.8 to 1.2 us after EN against that final period | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, ready_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us, ready_us, ready_clk_edges, ready_margin_us, ready_error_pct, ready_edges_en_low, settle_fine_long_us, final_mhz, window_shift_pct |
+| osc_long | the osc deck run to 3 us, once a corner | settle_fine_us against the end of the long run, final_mhz, window_shift_pct (the long run's final period against osc's window) |
+| powerup | deck, VDD ramped from 0 in 2 us with EN low, EN raised 1 us later, run until READY has risen and 0.6 us of settled clock follows (3.8 us from EN), read by `benches/powerup_post.py`, which adds the leakage of READY's gates with EN low | clk_edges_en_low, clk_high_en_low_pct, idd_en_low_ua, ready_en_low_ua, powerup_startup_us, powerup_first_period_pct, powerup_settle_us, ready_us, ready_clk_edges, ready_margin_us, ready_error_pct, ready_edges_en_low, and osc_long's three figures after the ramp as powerup_settle_fine_us, powerup_final_mhz, powerup_window_shift_pct |
 | trim | `benches/trim.py --search-corners tt`: both codes of the carry into every bit at the low and the high end of its class (24 codes) in two transients side by side, each code held until settled and read from its last two core periods, then, at tt alone, where freq_trimmed is read, a transient around the code that they predict for 16 MHz, two codes on each side (doc/notes/trim-steps.md) | freq_mhz and code (tt), untrimmed_mhz, lowest_mhz, highest_mhz, step_pct, step_code |
 | trim sweep (outside CI, `make trim-sweep`) | `benches/trim.py --all`: all 128 codes upwards in one transient and downwards in another. A sequencer in XSPICE gates, clocked by the core node, changes the code right after a core edge, so each code holds for two core periods, three below code 32, and each code is read as the mean of its two last periods | freq_mhz, code, untrimmed_mhz, lowest_mhz, highest_mhz, step_pct |
 | supply (outside CI, `make supply`) | `benches/supply.py`: drift's code search at 27 C and 1.2 V, then the osc fixture with each block on its own source, and READY's gates after READY | code, freq_mhz, idd_BLOCK_ua, idd_ready_ua, idd_ua |

@@ -16,3 +16,32 @@ Result: the clean-clone run of `.ci/run` on commit 4f06673 (items 2 to 4, relati
 
 Fix: items 2 to 4, and the relative tolerance at 3e-4 (item 1), which the 39 drift decks of that run (the five corners, search and grid points) ran through without a timestep failure. That is far short of the several hundred runs behind 1e-4, so a timestep failure in CI stays possible; signoff/pending keeps timestep_cause open. The run of the commit with 3e-4 was not run here.
 
+
+## Again over 120 minutes
+
+The clean-clone runs of commits f7de2a7 and 164ebe6 took 112 and 104 minutes on 8 cores (794 and 739 CPU-minutes), and CI stopped its run of 164ebe6 at 7200 s. The run folders of the clean-clone run of 164ebe6 give the CPU time by bench: trim 195 minutes, osc 177 (35 runs, 30 of them mismatch samples), drift 161, powerup 76, osc_long 53, model 39, div 18. A profile of the osc deck at tt (perf over 0.25 us of it) put 55% of the time in the PSP model's evaluation and 13% in the maths library under it, and ngspice's own counters put 253 of its 290 s in loading the matrix. The cost follows the MOS instances times the Newton iterations.
+
+The osc deck at tt, one change at a time (ngspice's rusage, beside up to five other runs):
+
+| Deck | Newton iterations | Time points | freq_mhz |
+|---|---|---|---|
+| as in CI (gear, reltol 3e-4, steps up to 300 ps) | 42154 | 12592 | 16.0824 |
+| without READY's d_cosim | 42154 | 12592 | 16.0824 |
+| trapezoidal | 34407 | 9966 | 16.0812 |
+| trapezoidal, steps up to 600 ps | 30771 | 8386 | 16.0619 |
+| trapezoidal, steps up to 1 ns | 30900 | 7984 | 16.0609 |
+| trapezoidal, reltol 1e-3 | 26922 | 7652 | 16.0927 |
+| without the d_cosim, trtol 7 | 31255 | 7985 | 16.1257 |
+| trapezoidal, without the d_cosim, trtol 7 | 23922 | 6265 | none: the last periods scatter by more than 0.05% |
+| trapezoidal, reltol 1e-4, steps up to 100 ps (reference) | 59164 | 20461 | 16.0783 |
+
+ngspice holds trtol at 1 in a run with an XSPICE device, so trtol 7 only takes effect without READY's d_cosim, and there it moves the period by 0.27%. Every other figure of the osc bench (startup, settle, settle_fine, duty, first period) moved by less than 0.001 us or 0.02 points with trapezoidal integration. `signoff sim osc` at fast and slow with trapezoidal integration (the shift stages still in) read 17.952 and 14.385 MHz, against 17.962 and 14.381 MHz in the clean-clone run of 164ebe6.
+
+Fix:
+
+1. Trapezoidal integration in `signoff/quorx.toml` (the cell configurations keep gear).
+2. The start delay as the four-bit counter again, with clocked keepers on the masters of its two synchronous bits, which also ends the window bench's timestep failure at fast (doc/notes/start-delay-counter.md). The osc netlist holds 425 MOS instances in place of 523.
+3. The trim bench searches for the code at tt alone, where freq_trimmed is read. The other corners run the two held-code transients, which give every other trim row.
+4. settle_fine_long and window_shift are read from the powerup run, which lasts 3.8 us from EN, and the osc_long bench (five runs of 3 us) is gone.
+
+Not kept: steps up to 600 ps or 1 ns (every period 0.1% short, for 10% fewer iterations), reltol 1e-3 (the timestep failure of item 1 of the first section), trtol 7 without READY's d_cosim (0.27% off, and periods that scatter by more than settle_fine's 0.05%).
