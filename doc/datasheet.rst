@@ -51,7 +51,10 @@ With EN low the bank is parked, the capacitor is reset and CLK and READY are low
 is the row en_low_current below. When EN rises, the bias and the bank start within about 0.2 us,
 the divider holds CLK for sixteen core periods while the converter settles, and the first CLK
 edge follows (row startup). Every CLK period is within 0.5% of the settled one by the time given in
-row settle, and within 0.05% of its final value by the time given in row settle_fine. READY passes EN's release through two flops on CLK and rises after 32 more cycles, so it
+row settle, and within 0.05% of its final value by the time given in row settle_fine. When EN rises
+only 1 us after the supply has ramped up, the bank starts further from its bias and the fine settling
+takes longer: 0.75 to 0.79 us from EN at tt, slow, sf and fs, and 1.04 us at fast (powerup bench on
+the drawn core, in the run that ``results.rst`` names; no row limits it). READY passes EN's release through two flops on CLK and rises after 32 more cycles, so it
 rises 33 periods (about 2.1 us) after the first CLK edge, well after the clock has settled (rows
 ready_after_settle and ready_error).
 

@@ -1,4 +1,4 @@
-.. Written by doc/plots.py from the values.csv of the signoff run on commit f7de2a7.
+.. Written by doc/plots.py from the values.csv of the signoff run on commit ad56737.
 
 .. list-table::
    :header-rows: 1
@@ -19,21 +19,21 @@
      - 
    * - freq_deviation
      - at most 4 %
-     - 1.1
-     - 3.468
-     - 2.146
-     - 1.653
-     - 0.798
+     - 1.071
+     - 3.481
+     - 2.104
+     - 1.657
+     - 0.7984
    * - freq_deviation_2pct (stretch)
      - at most 2 %
-     - 1.1
-     - 3.468
-     - 2.146
-     - 1.653
-     - 0.798
+     - 1.071
+     - 3.481
+     - 2.104
+     - 1.657
+     - 0.7984
    * - freq_sigma
      - at most 0.03
-     - 0.01471
+     - 0.01453
      - 
      - 
      - 
@@ -43,7 +43,7 @@
      - 16.08
      - 14.62
      - 17.63
-     - 15.36
+     - 15.35
      - 16.63
    * - trim_reach_low
      - at most 16 MHz
@@ -54,18 +54,18 @@
      - 11.81
    * - trim_reach_high
      - at least 16 MHz
-     - 28.29
-     - 25.48
-     - 30.94
-     - 27.1
-     - 29.23
+     - 28.27
+     - 25.46
+     - 30.93
+     - 27.09
+     - 29.21
    * - trim_step
      - at most 2 %
-     - 1.202
-     - 0.9942
-     - 1.441
-     - 1.168
-     - 1.249
+     - 1.216
+     - 1.028
+     - 1.44
+     - 1.184
+     - 1.25
    * - oscillates_tt
      - at least 14.4 and at most 17.6 MHz
      - 16.08
@@ -82,21 +82,21 @@
      - 100
    * - duty_cycle
      - at least 45 and at most 55 %
-     - 49.98
+     - 49.97
      - 49.98
      - 49.98
      - 50
      - 49.95
    * - startup
      - at most 2 us
-     - 0.6466
+     - 0.6467
      - 0.8253
-     - 0.5381
+     - 0.5384
      - 0.6633
-     - 0.6358
+     - 0.6359
    * - supply_current
      - at most 80 uA
-     - 75.96
+     - 75.93
      - 
      - 
      - 
@@ -110,18 +110,18 @@
      - 68.96
    * - selfbias_startup
      - at most 1 us
-     - 0.07643
-     - 0.1082
-     - 0.004241
-     - 0.07952
-     - 0.07408
+     - 0.07605
+     - 0.1077
+     - 0.003795
+     - 0.07921
+     - 0.07359
    * - model_period
      - at most 2 %
-     - 0.2993
-     - 0.4325
-     - 0.4879
-     - 0.3448
-     - 0.398
+     - 0.305
+     - 0.3359
+     - 0.5606
+     - 0.2926
+     - 0.4112
    * - logic_failures
      - at most 0
      - 0
@@ -194,60 +194,60 @@
      - 0
    * - powerup_startup
      - at most 2 us
-     - 0.5153
+     - 0.5155
      - 0.783
-     - 0.5947
-     - 0.5245
+     - 0.5951
+     - 0.5247
      - 0.513
    * - first_period
      - at least 96 %
      - 100
-     - 99.99
+     - 99.98
      - 99.73
      - 99.99
-     - 100
+     - 99.99
    * - settle
      - at most 1 us
-     - 0.6465
+     - 0.6466
      - 0.8251
-     - 0.538
+     - 0.5383
      - 0.6632
      - 0.6357
    * - supply_counting
      - at most 80 uA
-     - 79.44
+     - 79.39
      - 
      - 
      - 
      - 
    * - settle_fine
      - at most 0.9 us
-     - 0.6465
+     - 0.6466
      - 0.8251
-     - 0.7603
+     - 0.7607
      - 0.6632
      - 0.6357
    * - settle_fine_long
      - at most 0.9 us
-     - 0.6465
+     - 0.6466
      - 0.8251
-     - 0.7603
+     - 0.7607
      - 0.6632
      - 0.6357
    * - window_shift
      - at least -0.05 and at most 0.05 %
-     - -0.002538
-     - -0.01121
-     - -0.008273
-     - 0.001359
-     - -0.0004183
+     - -0.001626
+     - -2.943e-05
+     - -0.006278
+     - -0.0008494
+     - -0.0006808
    * - en_low_current
      - at most 10 uA
-     - 1.342
-     - 0.7917
-     - 8.679
-     - 1.529
-     - 1.325
+     - 1.341
+     - 0.7911
+     - 8.415
+     - 1.527
+     - 1.323
    * - ready_count
      - at least 34 and at most 34
      - 34
@@ -258,17 +258,17 @@
    * - ready_after_settle
      - at least 0 us
      - 1.991
-     - 2.296
-     - 1.616
+     - 2.295
+     - 1.617
      - 2.15
-     - 1.985
+     - 1.986
    * - ready_error
      - at most 0.5 %
-     - 0.007797
-     - 0.01557
-     - 0.004162
-     - 0.01834
-     - 0.00789
+     - 0.004307
+     - 0.03552
+     - 0.003428
+     - 0.006283
+     - 0.01185
    * - ready_quiet_en_low
      - at most 0
      - 0

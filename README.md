@@ -70,45 +70,45 @@ The pictures are written by `layout/png.py`. `layout/rules.py` measures two of t
 
 ## Results
 
-Every figure in this table comes from the clean-clone run of `.ci/run` on commit f7de2a7 (the circuit that ships: the compensated converter, READY's clock gates, the held trim codes and the divider's fifteen shift stages), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
+Every figure in this table comes from the clean-clone run of `.ci/run` on commit ad56737 (the circuit that ships: the compensated converter, READY's clock gates, the held trim codes and the start delay's four-bit counter, with trapezoidal integration), with the trigger, the capacitor and the mirror extracted and the converter and the divider as schematics (the drawn core). signoff calls such a mixed run "on the schematic", because two cells are not drawn. Its verdicts and run time are under Run budgets.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | oscillates_tt | 14.4 to 17.6 MHz | 16.08 MHz | tt | met |
 | freq_trimmed | 15.76 to 16.24 MHz | 15.99 MHz at code 65 | tt | met |
-| freq_deviation | within 4% | 1.10% tt, 3.47% slow, 2.15% fast, 1.65% sf, 0.80% fs | all five | met, 0.53% of margin at slow |
+| freq_deviation | within 4% | 1.07% tt, 3.48% slow, 2.10% fast, 1.66% sf, 0.80% fs | all five | met, 0.52% of margin at slow |
 | freq_deviation_2pct (stretch) | within 2% | as above | all five | missed at slow and fast |
-| freq_sigma | below 3% | 1.47% (30 fixed-seed samples) | tt | met |
-| trim_step | at most 2% | 1.20% tt, 0.99% slow, 1.44% fast, 1.17% sf, 1.25% fs (at 15 to 16, at slow 1 to 2) | all five | met |
-| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.61 MHz and 25.48 to 30.94 MHz | all five | met |
-| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.62 MHz slow, 16.08 tt, 17.63 fast, 15.36 sf, 16.63 fs | all five | missed at slow and fast |
+| freq_sigma | below 3% | 1.45% (30 fixed-seed samples) | tt | met |
+| trim_step | at most 2% | 1.22% tt, 1.03% slow, 1.44% fast, 1.18% sf, 1.25% fs (at 15 to 16, at slow 1 to 2) | all five | met |
+| trim_reach_low, trim_reach_high | below and above 16 MHz | 10.27 to 12.61 MHz and 25.46 to 30.93 MHz | all five | met |
+| untrimmed_spread (stretch) | 15.2 to 16.8 MHz | 14.62 MHz slow, 16.08 tt, 17.63 fast, 15.35 sf, 16.63 fs | all five | missed at slow and fast |
 | full_swing | at least 90% | 100% | all five | met |
 | duty_cycle | 45 to 55% | 49.95 to 50.00% | all five | met |
 | startup | at most 2 us | 0.54 to 0.83 us | all five | met |
 | first_period (own) | at least 96% | 99.73 to 100.00% | all five | met |
 | settle (own) | at most 1 us | 0.54 to 0.83 us | all five | met |
 | settle_fine (own) | at most 0.9 us | 0.65 us tt, 0.83 us slow, 0.76 us fast, 0.66 us sf, 0.64 us fs | all five | met |
-| settle_fine_long, window_shift (own) | at most 0.9 us, within 0.05% | the same settling times against 3 us runs, the window within 0.011% of the end | all five | met |
+| settle_fine_long, window_shift (own) | at most 0.9 us, within 0.05% | the same settling times against 3 us runs, the window within 0.007% of the end | all five | met |
 | selfbias_startup | at most 1 us | 0.004 to 0.108 us | all five | met |
-| supply_current | below 80 uA | 75.96 uA (75.96 uA of the analog blocks and the divider, 0.007 uA of READY's gates after READY) | tt | met, 4.04 uA of margin |
-| supply_counting (own) | below 80 uA | 79.44 uA while READY counts | tt | met |
+| supply_current | below 80 uA | 75.93 uA (75.92 uA of the analog blocks and the divider, 0.007 uA of READY's gates after READY) | tt | met, 4.07 uA of margin |
+| supply_counting (own) | below 80 uA | 79.39 uA while READY counts | tt | met |
 | converter_pm | at least 55 deg | 68.8 tt, 72.6 slow, 61.0 fast, 68.6 sf, 69.0 fs deg (worse of codes 0 and 127) | all five | met |
-| model_period | at most 2% | 0.30% tt, 0.43% slow, 0.49% fast, 0.34% sf, 0.40% fs | all five | met |
+| model_period | at most 2% | 0.30% tt, 0.34% slow, 0.56% fast, 0.29% sf, 0.41% fs | all five | met |
 | logic_checks, logic_failures | at least 10 checks, no failure | 33 checks, 0 failures (tt table) | no corner | met |
 | logic_unknown | no unknown output | 0 | no corner | met |
 | flow_setup, flow_hold | slack not negative | 13.69 ns setup (slow Liberty), 0.1235 ns hold (fast Liberty), 5% derate | the flow's slow and fast | met |
 | flow_drc, flow_antenna | no violation | 0 and 0 | routed layout | met |
 | clk_quiet_en_low (own) | 0 edges | 0 | all five | met |
-| powerup_startup (own) | at most 2 us | 0.51 to 0.78 us | all five | met |
-| en_low_current (own) | at most 10 uA | 0.79 to 8.68 uA, the most at fast (leakage at 125 C), READY's gates included | all five | met |
+| powerup_startup (own) | at most 2 us | 0.52 to 0.78 us | all five | met |
+| en_low_current (own) | at most 10 uA | 0.79 to 8.42 uA, the most at fast (leakage at 125 C), READY's gates included | all five | met |
 | ready_count (own) | 34 CLK edges | 34 | all five | met |
 | ready_after_settle (own) | READY after settling | 1.62 to 2.30 us after, the least at fast | all five | met |
-| ready_error (own) | at most 0.5% | 0.004 to 0.018% | all five | met |
+| ready_error (own) | at most 0.5% | 0.003 to 0.036% | all five | met |
 | ready_quiet_en_low (own) | no READY edge with EN low | 0 | all five | met |
 | last_pulse (own) | at least 95% | 99.90 to 99.97% | all five | met |
 | rs_ratio_drift (own) | at most 0.2% | 1.32 to 2.86% | all five | missed, pending |
 
-Against the clean-clone run of commit 4f06673 (the old converter, read inside its ring), freq_deviation moved from 1.14, 2.45, 1.74, 1.72 and 0.86% to 1.10, 3.47, 2.15, 1.65 and 0.80% at tt, slow, fast, sf and fs. The slow and fast corners were read low before, in the ring (Drift read after the clock has settled, below). model_period moved from 0.31, 0.16, 0.49, 0.62 and 0.39% (tables of commit a881dbd) to the figures above, on tables written by `make model` on commit 4c63d22, the circuit that ships. freq_sigma rose from 1.20 to 1.47%, as the OTA's smaller input pair raises its offset. The supply current of 4f06673 (77.16 uA) counted the clock-tree root and left READY's gates out (doc/notes/supply-current-own.md).
+Against the clean-clone run of commit 164ebe6 (the same core with gear integration and the start delay's fifteen shift stages), every figure above is within 0.05 points, 0.05 MHz or 0.05 uA, except model_period (0.43 and 0.49% at slow and fast there, against tables written from gear runs), en_low_current at fast (8.68 uA there, as the counter has fewer devices to leak at 125 C) and ready_error (0.004 to 0.018% there). Against the clean-clone run of commit 4f06673 (the old converter, read inside its ring), freq_deviation moved from 1.14, 2.45, 1.74, 1.72 and 0.86% to 1.07, 3.48, 2.10, 1.66 and 0.80% at tt, slow, fast, sf and fs. The slow and fast corners were read low before, in the ring (Drift read after the clock has settled, below). model_period moved from 0.31, 0.16, 0.49, 0.62 and 0.39% (tables of commit a881dbd) to the figures above, on tables written by `make model` on commit 4c63d22. freq_sigma rose from 1.20 to 1.45%, as the OTA's smaller input pair raises its offset. The supply current of 4f06673 (77.16 uA) counted the clock-tree root and left READY's gates out (doc/notes/supply-current-own.md).
 
 The model row checks the committed tables of `model/tables/` (written by `make model` on commit 4c63d22, the same circuit) against transistor runs at two points of each corner off the tables. Earlier clean-clone runs, before the converter's compensation, are recorded in the history of this file; the run of commit 3f0053a read the same figures as 4f06673 to the digits shown except trim_step, supply_current and freq_deviation at tt, slow and sf by up to 0.02 points.
 
@@ -138,11 +138,11 @@ The loop bench with the bank on both sides of the break ran at the ten crossings
 
 ### Drift read after the clock has settled
 
-The old converter rang after EN, and drift read its two core periods from 0.9 us, inside the ring. Drift at slow on the grid points 27 C and 125 C at 1.08 V and the trim point, the circuit of commit 4c63d22 with the old OTA put back (scratch copy), read -2.37% and -2.49% at 0.9 us but -2.04% and -3.44% from 2 us. With the compensated converter, which has settled by 0.82 us at slow, the same points read -2.08% and -3.49% at 0.9 us. So freq_deviation at slow was read about 1% low before. The clean-clone CI run of commit f7de2a7 reads it at 3.47% (0.53% of margin on the 4% row), and the five corners in the results above. The model's tables moved by less: `make model` on commit 4c63d22 read model_period 0.30% tt, 0.43% slow, 0.50% fast, 0.35% sf and 0.41% fs, against 0.31, 0.16, 0.49, 0.62 and 0.39% on the tables of commit a881dbd.
+The old converter rang after EN, and drift read its two core periods from 0.9 us, inside the ring. Drift at slow on the grid points 27 C and 125 C at 1.08 V and the trim point, the circuit of commit 4c63d22 with the old OTA put back (scratch copy), read -2.37% and -2.49% at 0.9 us but -2.04% and -3.44% from 2 us. With the compensated converter, which has settled by 0.82 us at slow, the same points read -2.08% and -3.49% at 0.9 us. So freq_deviation at slow was read about 1% low before. The clean-clone CI run of commit ad56737 reads it at 3.48% (0.52% of margin on the 4% row), and the five corners in the results above. The model's tables moved by less: `make model` on commit 4c63d22 read model_period 0.30% tt, 0.43% slow, 0.50% fast, 0.35% sf and 0.41% fs, against 0.31, 0.16, 0.49, 0.62 and 0.39% on the tables of commit a881dbd.
 
 ### Drift with mismatch
 
-`make drift-mismatch CORNER=slow POINTS="-40,1.08 125,1.08"` ran on commit 413b6c0 (the compensated converter with the divider's shift stages, the circuit that ships): 10 fixed-seed samples, each trimmed at 27 C and 1.2 V (codes 45 to 53). The worst deviation of the ten samples was 2.96 to 3.87% (sigma 0.30%), against 3.47% without mismatch (clean-clone CI run of commit f7de2a7), so the worst sample is 0.13% inside the 4% row, short of the 1% aimed at. At 125 C, 1.08 V the samples read -2.96 to -3.87% (sigma 0.27%), at -40 C, 1.08 V -0.81 to -3.86% (sigma 0.87%). The devices that carry the spread are not yet named, and none is enlarged (`signoff/pending`).
+`make drift-mismatch CORNER=slow POINTS="-40,1.08 125,1.08"` ran on commit 413b6c0 (the compensated converter, with the start delay's fifteen shift stages in place of the counter that ships, which holds CLK for the same sixteen core periods and leaves the core alone): 10 fixed-seed samples, each trimmed at 27 C and 1.2 V (codes 45 to 53). The worst deviation of the ten samples was 2.96 to 3.87% (sigma 0.30%), against 3.47% without mismatch (clean-clone CI run of commit f7de2a7, the same core with the shift stages), so the worst sample is 0.13% inside the 4% row, short of the 1% aimed at. At 125 C, 1.08 V the samples read -2.96 to -3.87% (sigma 0.27%), at -40 C, 1.08 V -0.81 to -3.86% (sigma 0.87%). The devices that carry the spread are not yet named, and none is enlarged (`signoff/pending`).
 
 Earlier, `make drift-mismatch` ran at fast on commit 758a41f (the old converter, read inside its ring): worst deviation 1.32 to 3.02% over 10 samples (sigma 0.45%), against 1.74% without mismatch, the samples spreading most at -40 C (sigma 0.58 to 0.66%) and at 125 C (0.38 to 0.51%). It was not rerun on the compensated converter.
 
@@ -216,9 +216,9 @@ The trig bench's delay is the time that the real ramp runs past the static thres
 
 ## Run budgets
 
-CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. The whole-circuit runs of the drawn core cost about 1.9 CPU-minutes a simulated microsecond alone with the start delay's fifteen shift stages (523 MOS instances), and about 1.5 with a four-bit counter in their place (417), which was tried and taken out again (doc/notes/start-delay-counter.md). A CI run holds about 225 simulated microseconds of them: osc 35 runs of 1.3 us (30 mismatch samples), osc_long 5 of 3 us, trim 5 corners of about 11.6 us (two held-code runs side by side, then the search), drift about 50 runs of about 1 us, powerup 5 of 6.8 us and the model bench 10 of about 1.1 us. That is about 430 CPU-minutes, which a machine of 2 cores cannot finish within CI's 120 minutes.
+CI must finish within 120 minutes, against the project's budget of 30 minutes and 100 CPU-minutes on 8 cores, which `signoff/pending` lists as missed. Most of a whole-circuit run is the PSP model's evaluation, which every MOS instance costs at every Newton iteration, so a run costs in proportion to the instances that it holds (425 in the osc netlist with the start delay's four-bit counter, 523 with the fifteen shift stages that it replaced) times its iterations, which trapezoidal integration cuts by 18% against gear (doc/notes/ci-time-limit.md). A CI run holds about 210 simulated microseconds of them: osc 35 runs of 1.3 us (30 mismatch samples), osc_long 5 of 3 us, trim two held-code runs of about 5 us side by side at each corner and a search of about 2 us at tt, drift about 50 runs of about 1 us, powerup 5 of 6.8 us and the model bench 10 of about 1.1 us.
 
-The clean-clone run of `.ci/run` on commit f7de2a7, the circuit that ships (HOME empty, CI=true, a copy of shared beside it, alone on a machine of 8 cores at a load average of about 10 to 12), took 112.1 minutes of wall time and 793.9 CPU-minutes, against the estimate of about 430 above and the 428.5 CPU-minutes of the run of commit 9c8cfc7; why is not found. The 392 tests passed. Its spec check of `signoff/quorx.toml` took 103 minutes (6200 s): SIGNOFF OPEN with rs_ratio_drift alone failing (pending), the three faults caught. quorx_mirror, quorx_tcap and quorx_trig passed (SIGNOFF PASS), the trigger's window bench at fast among them. The run before it, on commit 9c8cfc7 with the start delay as a four-bit counter, stopped that bench at fast with "Timestep too small" on RUNB, which is why the shift stages ship (doc/notes/start-delay-counter.md).
+The clean-clone run of `.ci/run` on commit ad56737, the circuit that ships (HOME empty, CI=true, a copy of shared beside it, alone on a machine of 8 cores), took 70.1 minutes of wall time and 481.4 CPU-minutes. The 397 tests passed. Its spec check of `signoff/quorx.toml` took 62 minutes (3701 s): SIGNOFF OPEN with rs_ratio_drift alone failing (pending), the three faults caught. quorx_mirror, quorx_tcap and quorx_trig passed (SIGNOFF PASS), the trigger's window bench at fast among them. The clean-clone run of commit 164ebe6, with gear integration, the shift stages and the trim search at every corner, had taken 104.2 minutes and 739.4 CPU-minutes, and CI stopped its own run of that commit at 7200 s. A clean-clone run of commit 182ff12, which read the long-run rows from the powerup run, took 75.5 minutes and 505.7 CPU-minutes and missed settle_fine_long at fast (doc/notes/ci-time-limit.md).
 
 The levers measured on the way are in `signoff/pending` (ci_budget) and doc/notes/ci-time-limit.md, doc/notes/start-delay-counter.md, doc/notes/merged-fingers.md and doc/notes/trim-steps.md. `.ci/run` prints the wall and CPU time of its run on its last line.
 

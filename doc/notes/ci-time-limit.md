@@ -19,7 +19,7 @@ Fix: items 2 to 4, and the relative tolerance at 3e-4 (item 1), which the 39 dri
 
 ## Again over 120 minutes
 
-The clean-clone runs of commits f7de2a7 and 164ebe6 took 112 and 104 minutes on 8 cores (794 and 739 CPU-minutes), and CI stopped its run of 164ebe6 at 7200 s. The run folders of the clean-clone run of 164ebe6 give the CPU time by bench: trim 195 minutes, osc 177 (35 runs, 30 of them mismatch samples), drift 161, powerup 76, osc_long 53, model 39, div 18. A profile of the osc deck at tt (perf over 0.25 us of it) put 55% of the time in the PSP model's evaluation and 13% in the maths library under it, and ngspice's own counters put 253 of its 290 s in loading the matrix. The cost follows the MOS instances times the Newton iterations.
+The clean-clone runs of commits f7de2a7 and 164ebe6 took 112 and 104 minutes on 8 cores (794 and 739 CPU-minutes), and CI stopped its run of 164ebe6 at 7200 s. The run folders of the clean-clone run of 164ebe6 give each bench's run times, summed over its corners: trim 195 minutes, osc 177 (35 runs, 30 of them mismatch samples), drift 161, powerup 76, osc_long 53, model 39, div 18. trim and drift run two transients side by side, so their CPU time is higher than that. A profile of the osc deck at tt (perf over 0.25 us of it) put 55% of the time in the PSP model's evaluation and 13% in the maths library under it, and ngspice's own counters put 253 of its 290 s in loading the matrix. The cost follows the MOS instances times the Newton iterations.
 
 The osc deck at tt, one change at a time (ngspice's rusage, beside up to five other runs):
 
@@ -42,6 +42,9 @@ Fix:
 1. Trapezoidal integration in `signoff/quorx.toml` (the cell configurations keep gear).
 2. The start delay as the four-bit counter again, with clocked keepers on the masters of its two synchronous bits, which also ends the window bench's timestep failure at fast (doc/notes/start-delay-counter.md). The osc netlist holds 425 MOS instances in place of 523.
 3. The trim bench searches for the code at tt alone, where freq_trimmed is read. The other corners run the two held-code transients, which give every other trim row.
-4. settle_fine_long and window_shift are read from the powerup run, which lasts 3.8 us from EN, and the osc_long bench (five runs of 3 us) is gone.
+
+The clean-clone run of commit 182ff12 also read settle_fine_long and window_shift from the powerup run, which lasts 3.8 us from EN, in place of the osc_long bench's five runs of 3 us. It took 75.5 minutes and 505.7 CPU-minutes, and every row held as before except settle_fine_long, which read 1.04 us at fast against 0.9 us. After the supply ramp with EN low for 1 us, the converter starts further from its settled bias than with a steady supply (doc/notes/first-cycles.md), so the powerup run settles to 0.05% later: 0.76, 0.78, 1.04, 0.79 and 0.75 us at tt, slow, fast, sf and fs, against 0.65, 0.83, 0.76, 0.66 and 0.64 us in the osc bench. That is another start from the one that the osc bench's window reads, so osc_long is back, and the powerup bench prints its own figures (powerup_settle_fine_us and powerup_window_shift_pct) under no row.
+
+Result: the clean-clone run of commit ad56737 (items 1 to 3, osc_long as before) took 70.1 minutes and 481.4 CPU-minutes on 8 cores, against 104.2 minutes and 739.4 CPU-minutes for commit 164ebe6. It was SIGNOFF OPEN with rs_ratio_drift alone failing (pending), caught the three faults, passed the three cell configurations, and read every row within 0.05 points of the run of 164ebe6 except model_period, en_low_current at fast and ready_error (README). That is still far over the 200 CPU-minutes that 2 cores can give in 120 minutes, so ci_budget stays in `signoff/pending`.
 
 Not kept: steps up to 600 ps or 1 ns (every period 0.1% short, for 10% fewer iterations), reltol 1e-3 (the timestep failure of item 1 of the first section), trtol 7 without READY's d_cosim (0.27% off, and periods that scatter by more than settle_fine's 0.05%).

@@ -96,8 +96,15 @@ Fix: each master of bits 0 and 1 has a clocked keeper, as the synchroniser's and
 have. It holds the master only while the master's pass gate is shut, so it never fights a write.
 This costs four MOS a bit (quorx_div 158 MOS, the osc netlist 425).
 
-| Bench, commit before this note's, each run once | tt | slow | fast |
+The checks and the cost above are of the counter without these keepers. With them, in the clean-clone CI run of commit ad56737 (trapezoidal integration in the quorx configuration, gear in the trigger's):
+
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| quorx_trig window, dv_mv | | | 96.41 |
-| div, last_pulse_pct | 99.936 | 99.917 | 99.952 |
+| quorx_trig window dv_mv | 108.59 | 109.27 | 96.41 |
+| div last_pulse_pct | 99.936 | 99.917 | 99.952 |
+| osc freq_mhz | 16.0808 | 14.3859 | 17.9523 |
+| osc startup_us | 0.6467 | 0.8253 | 0.5384 |
+| powerup ready_clk_edges | 34 | 34 | 34 |
+
+The weak-keeper cut ran the window bench at fast through (96.41 mV, gear), before the div bench at slow showed its fight. The scratch test of first TRIG pulses of every width was not rerun with the keepers, which hold the master only while TRIG is high and leave the slave as it was.
 
