@@ -94,7 +94,7 @@ counted and the div bench found no CLK.
 
 Fix: each master of bits 0 and 1 has a clocked keeper, as the synchroniser's and the toggle flop's
 have. It holds the master only while the master's pass gate is shut, so it never fights a write.
-This costs four MOS a bit (quorx_div 158 MOS, the osc netlist 425).
+This costs four MOS a bit (quorx_div 158 MOS, the osc netlist 425). The decode latch's output is still a dynamic node. It is refreshed on every low phase of TRIG, which runs whenever RUN is high, and it held through the window bench at fast.
 
 The checks and the cost above are of the counter without these keepers. With them, in the clean-clone CI run of commit ad56737 (trapezoidal integration in the quorx configuration, gear in the trigger's):
 
