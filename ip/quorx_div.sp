@@ -151,7 +151,8 @@ xrunb_p RUNB RUN VDD VDD sg13_lv_pmos w=0.64u l=0.13u $ 30 fF, edge not critical
 .ends
 
 * SYNCHRONOUS COUNTER BIT
-* The master is dynamic and refreshed every core period, and it is open while the clock is stopped.
+* A clocked keeper holds the master while it is shut, so a TRIG held high cannot leak it, and the
+* master is open while the clock is stopped.
 * It is not cleared, because it follows the toggle input while RUN is low.
 .subckt quorx_div_count_sync VDD VSS PHASE_N PHASE_P RUN D Q QB
 xin_n D PHASE_N m VSS sg13_lv_nmos w=0.3u l=0.13u $ master pass gate, open while TRIG is low
